@@ -1,0 +1,41 @@
+# ==============================================================================
+# Makefile    BUDIQ build, tests and sign-off
+# ==============================================================================
+
+PYTHON   ?= python3
+CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+BENCH    ?= ac
+CORNER   ?= typical
+
+.PHONY: all test unit signoff bench clean
+
+all: build/synth/budiq_seq.spice
+
+# ------------------------------------------------------------------------------
+# Sequencer: Yosys to sg13g2 cells, then a SPICE subcircuit of the kit's cells
+# ------------------------------------------------------------------------------
+
+build/synth/budiq_seq.json: rtl/budiq_seq.sv synth/budiq_seq.tcl
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -c synth/budiq_seq.tcl -l build/synth/yosys.log
+
+build/synth/budiq_seq.spice: build/synth/budiq_seq.json tools/gate_netlist.py
+	$(PYTHON) tools/gate_netlist.py $< $(CELLS) budiq_seq $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all unit signoff
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/budiq.toml
+
+bench: all
+	signoff sim signoff/budiq.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build spec

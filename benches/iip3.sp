@@ -1,0 +1,28 @@
+BUDIQ iip3: two tones of -35 dBm at 5.20 and 5.21 GHz
+* ==============================================================================
+* iip3.sp    Two-tone third-order intercept at the I output
+* ==============================================================================
+
+.include ../spice/budiq.spice
+.param vdd=1.2
+
+.include core_fixture.inc
+
+* Each tone -35 dBm available from 100 ohm (15.9 mV peak differential EMF)
+.param rf_tone=7.95m
+
+.control
+setplot const
+let trim_f1 = 5.20e9
+let trim_f2 = 5.25e9
+.include vc_trim.inc
+echo "vc = $&const.trim_vc"
+
+save v(i_p) v(i_n)
+tran 10p 135n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata iip3.txt v(i_p)-v(i_n)
+.endc
+
+.end

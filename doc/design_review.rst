@@ -1,0 +1,127 @@
+.. =============================================================================
+.. design_review.rst    Review findings against the BUDIQ plan
+.. =============================================================================
+
+=====================
+BUDIQ design review
+=====================
+
+1 Findings
+==========
+
+The plan was read by reviewers who had no part in it, working concrete cases by
+hand against the kit's model cards. A second reading of the plan against the
+specification added the cases S1 and S2. Each finding is listed below with its
+failing case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Two follower inputs, a plate, the switch and wiring put 25 to 40 fF on Y,
+       which costs 3 to 5 degrees that no trim removes (27 to 31 dB at typical
+       and slow_hot).
+     - high
+     - Balancing rppd r' = R + R_L between the capacitor branch and the second
+       drive follower, so Y is the loop's resistive midpoint and its
+       capacitance only scales Q.
+     - The irr bench with 50 fF loads at every corner and 20 seeds (row
+       image_rejection), and one typical run with r' shorted in the design
+       notes.
+   * - R2
+     - With the well on a follower output, the varactor only depletes and
+       stops near 195 fF at slow_cold and 5.35 GHz, against 228 fF needed.
+     - high
+     - Varactor between two cap_cmim, gate from VC and well from the
+       vss-referenced vw of budiq_bias, sized so the needed C lies inside the
+       reach of VC at every corner. VC is scanned over its whole range.
+     - The irr bench prints each subband's VC and the count on a rail; C(VC)
+       at each corner in the design notes.
+   * - R3
+     - The capacitor branch's loss leads Q by 1/Q_C, 0.8 to 1.5 degrees, and
+       rfmode=0 hides the gate resistance.
+     - high
+     - rfmode=1 on every RF device, varactor sized for Q of 60 or more.
+     - The irr bench (row image_rejection); the branch Q at each corner in the
+       design notes.
+   * - R4
+     - A sized follower makes the RLC section cost 4 to 5 dB, and the gain at
+       slow_hot falls to 3 to 5 dB.
+     - high
+     - About +25 dB in the LNA, budgets from sized devices with a slow_hot
+       column.
+     - The ac bench at every corner (rows gain_i, gain_q) and the wake bench
+       (rows function_typical, function).
+   * - R5
+     - Two output followers per output add 150 to 430 ohm of noise resistance
+       at each tap, so NF reaches 6.4 to 7.3 dB at slow_hot.
+     - high
+     - Gain ahead of the taps, output followers neither wider nor hungrier.
+     - The noise bench at every corner (row noise_figure).
+   * - R6
+     - The well followed vdd, so 40 mV of supply shake cost about 1.5 % of
+       amplitude per 10 mV.
+     - medium
+     - vss-referenced vw. The irr bench holds the trimmed VC while vdd steps
+       by 30 mV each way.
+     - The irr bench's supply steps (row image_rejection).
+   * - R7
+     - A dead macro still gives |Q/I| = 1/wRC, so the irr bench could print
+       30 dB or more for a bias at zero current.
+     - medium
+     - The irr bench prints the bias current and the gain and gives no irr_db
+       for a failed run, a reference below 10 uA or a gain below 0 dB.
+     - tests/test_irr_dead.py runs the irr bench with the bias enable held
+       low and expects no irr_db.
+   * - R8
+     - Power-down acting only on clock edges leaves 13 mA on with the clock
+       stopped or through a supply ramp.
+     - medium
+     - pd clears the sequencer's flip-flops asynchronously, only the release
+       is synchronised.
+     - Sequencer bench cases (clock stopped, short pd pulse, pd through a
+       ramp) and the standby bench with the clock stopped. The sequencer
+       bench is not built yet and is listed in signoff/pending.
+   * - R9
+     - Cascode gates pulled to vdd in power-down leave a second zero-current
+       state when en rises at slow_cold.
+     - medium
+     - Cascode gates to vss in power-down, start-up into the NMOS side.
+     - The startup bench releasing en from the fully pulled state at every
+       corner (row bias_startup), and the planted fault that disables the
+       start-up.
+   * - R10
+     - Toggling flip-flops draw about 10 uA in power-down at fast and 85 C.
+     - low
+     - The sequencer's clock is gated by the kit's sg13g2_lgcp_1 while pd is
+       high.
+     - The standby bench (stretch row powerdown_current).
+   * - R11
+     - The wake transient takes 4 to 8 minutes a corner and irr 30 to 50
+       core-minutes.
+     - low
+     - The wake bench saves only the nodes that its measures read, and faults
+       aim at short benches.
+     - The run time that .ci/run prints.
+   * - S1
+     - Ready can rise before gain and I/Q phase have settled while every row
+       still passes, because settle_ns alone is judged against 300 ns.
+     - medium
+     - The wake bench withholds settle_ns, so that row wake_time fails, at any
+       corner where ready rises before the output has settled.
+     - tools/wake_settle.py in the wake bench at every corner.
+   * - S2
+     - An alterparam and reset loop over VC can redraw the kit's mismatch at
+       each step, so the trim picks the luckiest of many samples.
+     - medium
+     - VC and vdd are stepped with alter on their sources, never alterparam
+       and reset. The irr bench repeats the first VC at the end of its scan
+       and checks that the second run reproduces the trimmed points.
+     - tools/irr_bench.py fails the run when a repeated VC gives other
+       phasors. tests/test_vc_trim.py checks the scan itself.

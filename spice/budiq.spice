@@ -1,0 +1,51 @@
+* ==============================================================================
+* budiq.spice    BUDIQ top level: analog core and sequencer
+* ==============================================================================
+
+.include ind_q10.spice
+.include budiq_lna.spice
+.include budiq_qgen.spice
+.include budiq_bias.spice
+.include ../build/synth/budiq_seq.spice
+
+* ------------------------------------------------------------------------------
+* Analog core: LNA, quadrature generator, bias and the seven inductors
+* ------------------------------------------------------------------------------
+
+.subckt budiq_core vdd vss rf_p rf_n i_p i_n q_p q_n vc en pre
+
+xlna   vdd vss gate_p gate_n src_p src_n dp dn ibias pre  budiq_lna
+xqgen  vdd vss dp dn la lb vc vw i_p i_n q_p q_n vbn vbo pre  budiq_qgen
+xbias  vdd vss en ibias vbn vbo vw  budiq_bias
+
+* Lumped inductors
+xlg_p  rf_p   gate_p  ind_q10  l=3.3n
+xlg_n  rf_n   gate_n  ind_q10  l=3.3n
+xls_p  src_p  vss     ind_q10  l=0.5n
+xls_n  src_n  vss     ind_q10  l=0.5n
+xld_p  vdd    dp      ind_q10  l=4.0n
+xld_n  vdd    dn      ind_q10  l=4.0n
+xl     la     lb      ind_q10  l=3.06n
+
+* Supply decoupling
+xdec1  vdd  vss  cap_cmim  w=40u  l=40u
+xdec2  vdd  vss  cap_cmim  w=40u  l=40u
+
+* Wires between the blocks
+xwdp   dp  vss  cparasitic  c=15f
+xwdn   dn  vss  cparasitic  c=15f
+xwla   la  vss  cparasitic  c=8f
+xwlb   lb  vss  cparasitic  c=8f
+
+.ends budiq_core
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+
+.subckt budiq vdd vss rf_p rf_n i_p i_n q_p q_n vc clk rst_n pd ready
+
+xcore  vdd vss rf_p rf_n i_p i_n q_p q_n vc bias_en pre  budiq_core
+xseq   clk rst_n pd bias_en pre ready vdd vss  budiq_seq
+
+.ends budiq

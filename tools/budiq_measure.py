@@ -1,0 +1,168 @@
+# ==============================================================================
+# budiq_measure.py    Figures from BUDIQ simulation output
+# ==============================================================================
+"""Image rejection, VC trim, wake-up settling and IIP3 from ngspice data."""
+
+import math
+
+import numpy as np
+
+
+class BadInput(ValueError):
+    """Simulator output that is missing, garbled or too short to measure."""
+
+
+# ------------------------------------------------------------------------------
+# Reading ngspice wrdata files
+# ------------------------------------------------------------------------------
+
+def read_table(path, columns):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as {name: array}."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BadInput(f"cannot read {path}: {error}") from None
+    if len(names) != columns or not rows:
+        raise BadInput(f"{path}: expected {columns} named columns and data, found {len(names)} names and {len(rows)} rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise BadInput(f"{path}: a row holds something other than numbers") from None
+    if data.ndim != 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise BadInput(f"{path}: rows of unequal length or non-finite values")
+    return dict(zip(names, data.T))
+
+
+# ------------------------------------------------------------------------------
+# Image rejection
+# ------------------------------------------------------------------------------
+
+def irr_db(i, q):
+    """Image rejection in dB of I and Q phasors, where Q should lag I by 90 degrees.
+
+    With jQ/I = g exp(j theta), IRR = (1 + 2g cos theta + g^2) / (1 - 2g cos theta + g^2).
+    """
+    i, q = np.asarray(i, dtype=complex), np.asarray(q, dtype=complex)
+    if np.any(i == 0):
+        raise BadInput("an I phasor is zero")
+    z = 1j * q / i
+    return 20 * np.log10(np.abs(1 + z) / np.abs(1 - z))
+
+
+def best_trim(vc, irr):
+    """The VC whose worst image rejection over a subband is highest.
+
+    vc is a vector of scanned values; irr has one row a VC, one column a
+    frequency. Returns (vc, worst irr in dB, True where the VC is at an end).
+    """
+    vc, irr = np.asarray(vc, dtype=float), np.asarray(irr, dtype=float)
+    if vc.ndim != 1 or irr.shape[:1] != vc.shape or irr.ndim != 2 or len(vc) < 2:
+        raise BadInput("the scan needs two or more VC values and one row of IRR each")
+    if not np.all(np.isfinite(irr)):
+        raise BadInput("the scan holds a non-finite image rejection")
+    worst = irr.min(axis=1)
+    best = int(np.argmax(worst))
+    return float(vc[best]), float(worst[best]), best in (0, len(vc) - 1)
+
+
+# ------------------------------------------------------------------------------
+# Tone phasors over time
+# ------------------------------------------------------------------------------
+
+def phasors(time, signal, frequency, cycles, hop):
+    """Complex amplitude of one tone in windows of whole cycles.
+
+    Returns (window centres, phasors). The signal is resampled on 32 points a
+    cycle first, because the simulator's steps are uneven.
+    """
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise BadInput("time must rise")
+    step = 1 / (frequency * 32)
+    grid = np.arange(time[0], time[-1], step)
+    width, stride = 32 * cycles, 32 * hop
+    if len(grid) < width:
+        raise BadInput("the record is shorter than one window")
+    values = np.interp(grid, time, signal)
+    carrier = np.exp(-2j * math.pi * frequency * grid)
+    centres, found = [], []
+    for start in range(0, len(grid) - width + 1, stride):
+        part = slice(start, start + width)
+        found.append(2 * np.mean(values[part] * carrier[part]))
+        centres.append(grid[start] + (width - 1) * step / 2)
+    return np.array(centres), np.array(found)
+
+
+def first_rise(time, signal, threshold, after):
+    """Time at which the signal first crosses the threshold upwards after a time, or None."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    for k in range(1, len(time)):
+        if time[k] > after and signal[k - 1] < threshold <= signal[k]:
+            share = (threshold - signal[k - 1]) / (signal[k] - signal[k - 1])
+            return float(time[k - 1] + share * (time[k] - time[k - 1]))
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Wake-up settling
+# ------------------------------------------------------------------------------
+
+def settling(time, i, q, vin, frequency, release, tail=20e-9, gain_db=1.0, phase_deg=2.0):
+    """When gain to I and Q is within gain_db and the I/Q phase within phase_deg of settled.
+
+    Settled values are the means over the last `tail` seconds. Returns a dict
+    with settle (seconds after release), gain_i_db, gain_q_db, phase_deg.
+    """
+    centres, pin = phasors(time, vin, frequency, 10, 2)
+    _, pi = phasors(time, i, frequency, 10, 2)
+    _, pq = phasors(time, q, frequency, 10, 2)
+    if np.any(np.abs(pin) == 0):
+        raise BadInput("no input tone")
+    gi = 20 * np.log10(np.maximum(np.abs(pi / pin), 1e-12))
+    gq = 20 * np.log10(np.maximum(np.abs(pq / pin), 1e-12))
+    phase = np.degrees(np.angle(pq / np.where(pi == 0, 1e-30, pi)))
+    last = centres >= centres[-1] - tail
+    if last.sum() < 2 or centres[-1] - tail <= release:
+        raise BadInput("the record ends too soon after the release to find settled values")
+    final_i, final_q = gi[last].mean(), gq[last].mean()
+    final_phase = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(phase[last])))))
+    off_phase = np.abs((phase - final_phase + 180) % 360 - 180)
+    outside = (np.abs(gi - final_i) > gain_db) | (np.abs(gq - final_q) > gain_db) | (off_phase > phase_deg)
+    outside &= centres > release
+    late = centres[outside]
+    settled_at = late[-1] if len(late) else release
+    return {"settle": float(settled_at - release), "gain_i_db": float(final_i), "gain_q_db": float(final_q),
+            "phase_deg": float(final_phase)}
+
+
+# ------------------------------------------------------------------------------
+# Third-order intercept
+# ------------------------------------------------------------------------------
+
+def iip3_dbm(time, output, f1, f2, pin_dbm, start):
+    """Input IP3 from one output under two equal tones of pin_dbm each.
+
+    The record from `start` on is cut to a whole number of beat periods.
+    IIP3 = Pin + (P1 - P3) / 2, with P1 the mean of the two tones and P3 the
+    larger third-order product.
+    """
+    time, output = np.asarray(time, dtype=float), np.asarray(output, dtype=float)
+    beat = 1 / abs(f2 - f1)
+    keep = time >= start
+    if not keep.any() or time[-1] - start < beat:
+        raise BadInput("the record holds less than one beat period after the start")
+    periods = math.floor((time[-1] - start) / beat + 1e-9)
+    step = 1 / (max(f1, f2) * 32)
+    grid = np.arange(start, start + periods * beat, step)
+    values = np.interp(grid, time, output)
+
+    def amplitude(frequency):
+        return abs(2 * np.mean(values * np.exp(-2j * math.pi * frequency * grid)))
+
+    tones = 0.5 * (amplitude(f1) + amplitude(f2))
+    third = max(amplitude(2 * f1 - f2), amplitude(2 * f2 - f1))
+    if tones == 0 or third == 0:
+        raise BadInput("a tone or its third-order product is absent")
+    return pin_dbm + (20 * math.log10(tones) - 20 * math.log10(third)) / 2
