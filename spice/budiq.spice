@@ -34,8 +34,6 @@ xdec2  vdd  vss  cap_cmim  w=40u  l=40u
 * Wires between the blocks
 xwdp   dp  vss  cparasitic  c=15f
 xwdn   dn  vss  cparasitic  c=15f
-xwla   la  vss  cparasitic  c=8f
-xwlb   lb  vss  cparasitic  c=8f
 
 .ends budiq_core
 
