@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 
 vsup   sup    0      {vdd}
-rsup   sup    vdd_r  0.2
-lsup   vdd_r  vdd    0.1n
+rsup   sup    vdd_r  1
+lsup   vdd_r  vdd    0.5n
 
 * ------------------------------------------------------------------------------
 * Bias enable, precharge and VC

@@ -12,6 +12,10 @@ BUDIQ psrr: supply to differential output against the in-band gain
 setplot const
 let trim_f1 = 5.20e9
 let trim_f2 = 5.25e9
+let g_i = 0
+let g_q = 0
+let s_i = 0
+let s_q = 0
 .include vc_trim.inc
 
 * In-band gain at 5.2 GHz
@@ -27,6 +31,7 @@ ac dec 20 1e6 200e6
 let const.s_i = maximum(db(mag(v(i_p) - v(i_n))))
 let const.s_q = maximum(db(mag(v(q_p) - v(q_n))))
 
+setplot const
 let rejection_i_db = const.g_i - const.s_i
 let rejection_q_db = const.g_q - const.s_q
 let rejection_db = rejection_i_db

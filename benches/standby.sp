@@ -7,8 +7,8 @@ BUDIQ standby: supply current in power-down with the clock stopped
 .param vdd=1.2
 
 vsup   sup    0      {vdd}
-rsup   sup    vdd_r  0.2
-lsup   vdd_r  vdd    0.1n
+rsup   sup    vdd_r  1
+lsup   vdd_r  vdd    0.5n
 
 * Clock stopped low, reset released, pd held high
 vclk   clk_s   0  0

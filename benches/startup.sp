@@ -11,8 +11,8 @@ BUDIQ startup: bias reference after a supply ramp and after enable
 * ------------------------------------------------------------------------------
 
 vsup   sup    0      pwl(0 0 1u {vdd})
-rsup   sup    vdd_r  0.2
-lsup   vdd_r  vdd    0.1n
+rsup   sup    vdd_r  1
+lsup   vdd_r  vdd    0.5n
 
 * Enable follows the ramp, falls at 2 us and rises again at 4 us, so the
 * second start begins from the fully pulled power-down state.

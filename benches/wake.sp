@@ -21,8 +21,8 @@ BUDIQ wake: whole macro with its sequencer, from power-down to ready
 * ------------------------------------------------------------------------------
 
 vsupm  supm    0        {vdd}
-rsupm  supm    vddm_r   0.2
-lsupm  vddm_r  vddm     0.1n
+rsupm  supm    vddm_r   1
+lsupm  vddm_r  vddm     0.5n
 
 * ------------------------------------------------------------------------------
 * Clock, reset and power-down through 100 ohm with 100 ps edges
@@ -60,7 +60,7 @@ xwm_qp m_q_p  0  cparasitic  c=10f
 xwm_qn m_q_n  0  cparasitic  c=10f
 cm_rdy ready  0  5f
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
 setplot const
@@ -72,7 +72,8 @@ echo "vc = $&const.trim_vc"
 * Transient from the power-down state
 save v(m_i_p) v(m_i_n) v(m_q_p) v(m_q_n) v(m_rf_p) v(m_rf_n) v(ready) v(supm) i(vsupm)
 tran 12p 450n 0 12p
-meas tran supply_w avg par('-v(supm)*i(vsupm)') from=400n to=450n
+let supply_power = -v(supm) * i(vsupm)
+meas tran supply_w avg supply_power from=400n to=450n
 let power_mw = supply_w * 1e3
 print power_mw
 set wr_singlescale

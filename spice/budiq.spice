@@ -27,9 +27,12 @@ xld_p  vdd    dp      ind_q10  l=4.0n
 xld_n  vdd    dn      ind_q10  l=4.0n
 xl     la     lb      ind_q10  l=3.06n
 
-* Supply decoupling
-xdec1  vdd  vss  cap_cmim  w=40u  l=40u
-xdec2  vdd  vss  cap_cmim  w=40u  l=40u
+* Supply decoupling, 20 pF. Less leaves the supply's own impedance in the
+* loop's balance at 5.2 GHz.
+xdec1  vdd  vss  cap_cmim  w=57.7u  l=57.7u
+xdec2  vdd  vss  cap_cmim  w=57.7u  l=57.7u
+xdec3  vdd  vss  cap_cmim  w=57.7u  l=57.7u
+xdec4  vdd  vss  cap_cmim  w=57.7u  l=57.7u
 
 * Wires between the blocks
 xwdp   dp  vss  cparasitic  c=15f

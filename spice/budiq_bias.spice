@@ -75,9 +75,11 @@ xmnbn   vbn         vbn         vss       vss  sg13_lv_nmos  w=4u     l=0.5u   n
 
 * vw and vbo are each a VGS plus a PTAT drop, which holds them near their
 * levels over temperature. Both sit too high for a cascoded source at 1.08 V.
-xmpw    vw          pgate       vdd       vdd  sg13_lv_pmos  w=10u    l=0.5u   ng=2    $ unit, uncascoded for headroom at 1.08 V
-xrw     vw          vw_diode    vss       rppd  w=0.5u  l=32u                          $ 0.85 V at typical
-xmnw2   vw_diode    vw_diode    vss       vss  sg13_lv_nmos  w=4u     l=0.5u   ng=1    $ VGS offsets the PTAT drop of xrw
+* vw has four units so that it can charge the 6 pF on the varactor's well
+* within the precharge time.
+xmpw    vw          pgate       vdd       vdd  sg13_lv_pmos  w=40u    l=0.5u   ng=8    $ four units, uncascoded for headroom at 1.08 V
+xrw     vw          vw_diode    vss       rppd  w=2u    l=32u                          $ 0.85 V at typical
+xmnw2   vw_diode    vw_diode    vss       vss  sg13_lv_nmos  w=16u    l=0.5u   ng=4    $ VGS offsets the PTAT drop of xrw
 xcw     vw          vss         cap_cmim  w=18u  l=18u                                 $ 0.5 pF, small so that vw settles quickly
 
 xmpbo   vbo         pgate       vdd       vdd  sg13_lv_pmos  w=10u    l=0.5u   ng=2    $ unit, uncascoded for headroom at 1.08 V

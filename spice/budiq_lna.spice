@@ -44,8 +44,13 @@ xm2   mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  m=10  rfmod
 * ------------------------------------------------------------------------------
 * Cascodes
 * ------------------------------------------------------------------------------
-xm3   out_p  vdd    mid_p  vss  sg13_lv_nmos  w=20u   l=0.13u  ng=5  m=10  rfmode=1   $ low gate resistance, moderate Cds
-xm4   out_n  vdd    mid_n  vss  sg13_lv_nmos  w=20u   l=0.13u  ng=5  m=10  rfmode=1   $ low gate resistance, moderate Cds
+xm3   out_p  vcas   mid_p  vss  sg13_lv_nmos  w=20u   l=0.13u  ng=5  m=10  rfmode=1   $ low gate resistance, moderate Cds
+xm4   out_n  vcas   mid_n  vss  sg13_lv_nmos  w=20u   l=0.13u  ng=5  m=10  rfmode=1   $ low gate resistance, moderate Cds
+
+* The cascode gates take vdd through an RC filter. Tied to vdd directly they
+* pass supply ripple at 5.2 GHz to the drains, which costs image rejection.
+xr4   vdd     vcas   vss         rppd   w=0.5u  l=20u  b=0                            $ 10 kohm, no DC current
+xc3   vcas    vss    cap_cmim    w=36u  l=36u                                         $ 2 pF, 15 ohm at 5.2 GHz
 
 * ------------------------------------------------------------------------------
 * Gain setting

@@ -40,7 +40,7 @@ xr_i          lb    y     vss   rppd      w=10u    l=3.58u                      
 xc_m1         g     y           cap_cmim  w=44.7u  l=44.7u                       $ Cm1, 3 pF, bottom plate on Y
 xv_tune       w     g     w     w         sg13_lv_pmos  w=2.8u  l=0.135u  ng=4  m=47  rfmode=1  $ Q above 60 at the dip, 1.5:1 range
 xc_m2         z     w           cap_cmim  w=63.2u  l=63.2u                       $ Cm2, 6 pF, bottom plate on the quiet side
-xr_bal        z     d_n   vss   rppd      w=10u    l=5u                           $ r', 137 ohm
+xr_bal        z     d_n   vss   rppd      w=10u    l=8.5u                         $ r', 228 ohm
 
 * ------------------------------------------------------------------------------
 * Varactor bias

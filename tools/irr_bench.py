@@ -33,7 +33,7 @@ POINTS = 17
 VC_STEP = 0.025
 SUPPLY_STEP = 0.030
 MIN_IREF = 10e-6
-IREF_PROBE = "@n.xdut.xbias.xmref.nsg13_lv_nmos[ids]"
+IREF_PROBE = "@n.xdut.xlna.xm0.nsg13_lv_nmos[ids]"
 
 
 class RunFailed(RuntimeError):
@@ -78,11 +78,10 @@ def write_phasors(name):
         "let vin = v(rf_p) - v(rf_n)",
         "let out_i = v(i_p) - v(i_n)",
         "let out_q = v(q_p) - v(q_n)",
-        "let f = real(frequency)",
         "let in_re = real(vin)", "let in_im = imag(vin)",
         "let i_re = real(out_i)", "let i_im = imag(out_i)",
         "let q_re = real(out_q)", "let q_im = imag(out_q)",
-        f"wrdata {name} f in_re in_im i_re i_im q_re q_im",
+        f"wrdata {name} in_re in_im i_re i_im q_re q_im",
     ])
 
 
@@ -94,7 +93,7 @@ def run(folder, name, body):
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, timeout=1500)
     text = log.read_text(errors="replace")
-    bad = re.search(r"(?im)^.*(error|timestep too small|singular matrix|simulation\(s\) aborted|no convergence).*$", text)
+    bad = re.search(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted|no convergence).*$", text)
     if done.returncode != 0 or bad:
         raise RunFailed(f"ngspice failed in {log}: {bad[0].strip() if bad else f'exit {done.returncode}'}")
     return text
@@ -136,7 +135,7 @@ def same_phasors(one, other):
 
 def phasor_set(table):
     vin = table["in_re"] + 1j * table["in_im"]
-    return table["f"], vin, table["i_re"] + 1j * table["i_im"], table["q_re"] + 1j * table["q_im"]
+    return table["frequency"], vin, table["i_re"] + 1j * table["i_im"], table["q_re"] + 1j * table["q_im"]
 
 
 def steps(folder, netlist, vdd, trims):

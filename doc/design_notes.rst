@@ -1,0 +1,149 @@
+.. =============================================================================
+.. design_notes.rst    Design failures met on BUDIQ, with cause and fix
+.. =============================================================================
+
+===================
+BUDIQ design notes
+===================
+
+1 Failures and fixes
+====================
+
+Each design failure met so far is listed below in the order it was found. All
+runs are schematic simulations of the first cut at the typical corner unless a
+corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - What failed
+     - Cause
+     - Fix
+   * - LNA gain 20 dB and NF 3.4 dB in the first cut.
+     - One 400 um RF instance per side. The rfmode=1 card adds about 40 ohm
+       of gate resistance to every instance, whatever its finger count, and
+       the device's Cgs was too large for the match.
+     - Ten 15 um cells in parallel per side (150 um). NF 2.35 dB, gain 25 dB
+       in the LNA's own bench.
+   * - LNA drew 2.42 mA per side with a mirror ratio of exactly 25.
+     - The series loss of Ls degenerates the input at DC, and the reference
+       sees another drain voltage.
+     - Reference width trimmed to 5.8 um (ratio 25.9).
+   * - LNA precharge switch 4.8 kohm at slow_cold.
+     - The 0.66 V gate bias leaves an NMOS switch 0.42 V of drive at 1.08 V.
+     - Transmission gate with a 12 um PMOS (1.8 kohm at slow_cold).
+   * - Output followers showed a gain above 1.
+     - RF coupled through the tail gates into the undecoupled vbn line.
+     - Separate RC-filtered copies of vbn for the drive and output tails.
+   * - Output tails starved at vbo = 0.8 V (sources at 0.07 to 0.18 V).
+     - The follower needs about 0.7 V of VGS at 0.75 mA.
+     - vbo raised to 0.95 V at typical.
+   * - Needed branch C spread (1.47:1 over corners and subbands) exceeded the
+       first varactor's range (1.43:1).
+     - Shunt plate capacitance and the series cmim dilute the varactor.
+     - Cm1 = 3 pF, Cm2 = 6 pF, gate length 0.135 um, vw = 0.85 V.
+   * - With r' = 110 ohm (R plus the inductor loss) the generator's own bench
+       showed 3.9 to 4.1 degrees of phase error (IRR 29 dB).
+     - About 60 fF on Y against a 210 to 280 fF branch, and the branch loss,
+       are second-order terms that the first-order balance leaves out.
+     - r' raised to 195 ohm in that bench.
+   * - In the whole core r' = 195 ohm left -2.1 to -3.0 degrees and only 33 dB
+       at the 5.20 GHz subband.
+     - The drive followers' output impedance, which lies in the loop, depends
+       on the LNA's drain impedance at their gates. The generator's bench
+       drove them from 400 ohm.
+     - r' retuned in the whole core by a sweep of its length (3.58 to 13 um):
+       5 um (about 137 ohm) gives +0.3 to -0.4 degrees over the band and
+       49.8 dB at the 5.20 GHz trim.
+   * - Varactor precharge took 177 ns at slow_cold.
+     - 0.5 um switches against the 49 kohm gate bias node.
+     - 2 um NMOS and 4 um PMOS switches (45 ns).
+   * - Bias start-up after en reached only 53 uA at 60 ns.
+     - The cascode-bias diode pulled the PMOS cascode gates high before its
+       sink carried current.
+     - A kick signal, high in power-down and while starting, clamps the
+       cascode gates to vss.
+   * - dvw/dvdd of 0.24 V/V in the first bias cut.
+     - The drain of the ratio-4 device followed vdd.
+     - NMOS cascode with a regulating amplifier (0.011 V/V for the I*R
+       level). The start-up lifts that cascode's gate while starting.
+   * - vw as a PTAT current into rppd spread from 0.40 V (slow_cold) to 0.67 V
+       (slow_hot), below the 0.75 to 1.1 V that keeps every trim off the VC
+       rails.
+     - A constant-gm current times a resistor of the same kind is roughly
+       proportional to absolute temperature.
+     - vw is now a VGS plus a PTAT drop, like vbo: 0.77 to 0.93 V over the
+       four corners. The uncascoded source gives up some supply rejection on
+       vw, which the irr bench's supply steps judge.
+   * - The core drew 12 uA two microseconds after en fell at typical.
+     - The LNA's gate bias node discharged only through its own mirror diode,
+       so the input pair stayed weakly on.
+     - A switch pulls ibias to vss in power-down.
+   * - The wake bench trimmed VC with the bias off.
+     - With pd low and no clock edge the sequencer's registers are bistable,
+       and the operating point settled in the reset state despite a nodeset.
+     - The VC scan runs on an awake replica of the core with its own supply,
+       and the macro shares that VC.
+
+2 Records
+=========
+
+2.1 Varactor branch
+-------------------
+
+The series Cm1, varactor and Cm2 branch was characterised at 5.2 GHz in the
+generator's own bench (schematic, ideal vw = 0.85 V), with results in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VC (V)
+     - 0.10
+     - 0.30
+     - 0.40
+     - 0.50
+     - 0.70
+     - 1.00
+   * - typical (fF)
+     - 277
+     - 265
+     - 247
+     - 220
+     - 209
+     - 203
+   * - slow_hot (fF)
+     - 270
+     - 255
+     - 235
+     - 212
+     - 204
+     - 200
+   * - slow_cold (fF)
+     - 275
+     - 247
+     - 216
+     - 210
+     - 207
+     - 202
+   * - fast_cold (fF)
+     - 284
+     - 275
+     - 259
+     - 229
+     - 214
+     - 207
+
+The lowest branch Q at 5.35 GHz over the whole VC range was 65 (typical and
+slow_hot), 61 (slow_cold) and 63 (fast_cold), and 65 to 98 at the trimmed
+points. The needed branch C runs from 205 fF (slow_hot, 5.35 GHz) to 278 fF
+(fast_cold, 5.15 GHz), which leaves 2.3 to 2.9 % of C between the trim and the
+end of the range at the slow and fast corners.
+
+2.2 Balancing resistor shorted
+------------------------------
+
+With r' shorted at typical, the generator's own bench gave 10.2 to 10.7 degrees
+of phase error and 20.6 to 20.9 dB of image rejection after trim, about twice
+the error that the plan's review estimated.
