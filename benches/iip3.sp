@@ -11,7 +11,7 @@ BUDIQ iip3: two tones of -35 dBm at 5.20 and 5.21 GHz
 * Each tone -35 dBm available from 100 ohm (15.9 mV peak differential EMF)
 .param rf_tone=7.95m
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 .control
 setplot const

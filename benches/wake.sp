@@ -5,7 +5,7 @@ BUDIQ wake: whole macro with its sequencer, from power-down to ready
 
 .include ../spice/budiq.spice
 .param vdd=1.2
-.param t_release=50n
+.param t_release=30n
 
 * ------------------------------------------------------------------------------
 * Trim replica
@@ -60,7 +60,8 @@ xwm_qp m_q_p  0  cparasitic  c=10f
 xwm_qn m_q_n  0  cparasitic  c=10f
 cm_rdy ready  0  5f
 
-.options method=gear
+* Trapezoidal integration: gear at 12 ps damps the 5.2 GHz tone by 2 dB.
+.options method=trap
 
 .control
 setplot const
@@ -71,9 +72,9 @@ echo "vc = $&const.trim_vc"
 
 * Transient from the power-down state
 save v(m_i_p) v(m_i_n) v(m_q_p) v(m_q_n) v(m_rf_p) v(m_rf_n) v(ready) v(supm) i(vsupm)
-tran 12p 450n 0 12p
+tran 12p 400n 0 12p
 let supply_power = -v(supm) * i(vsupm)
-meas tran supply_w avg supply_power from=400n to=450n
+meas tran supply_w avg supply_power from=360n to=400n
 let power_mw = supply_w * 1e3
 print power_mw
 set wr_singlescale

@@ -147,3 +147,33 @@ end of the range at the slow and fast corners.
 With r' shorted at typical, the generator's own bench gave 10.2 to 10.7 degrees
 of phase error and 20.6 to 20.9 dB of image rejection after trim, about twice
 the error that the plan's review estimated.
+
+2.3 Noise at slow_hot
+---------------------
+
+The noise bench at slow_hot (schematic, ss, 1.08 V, 85 C) gives an NF of 7.5 dB
+at the I output, above the specification's 6.5 dB. The shares of the output
+noise power at 5.2 GHz, from ngspice's device contributions over 5.19 to
+5.21 GHz, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share
+   * - Output followers on I (xm_ip, xm_in)
+     - 31 %
+   * - Their tails (xm_tail_ip, xm_tail_in)
+     - 27 %
+   * - LNA input device on the driven side (xm1)
+     - 13 %
+   * - Loss of Lg on that side
+     - 11 %
+   * - LNA cascode (xm3)
+     - 8 %
+   * - Everything else
+     - 10 %
+
+The output stage, not the LNA, sets the noise figure at the slow corners. The
+tail current noise of the output followers reaches the outputs directly, so
+degenerated or longer tails are the first change for the corners.
