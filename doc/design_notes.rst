@@ -80,6 +80,27 @@ corner is named.
      - The LNA's gate bias node discharged only through its own mirror diode,
        so the input pair stayed weakly on.
      - A switch pulls ibias to vss in power-down.
+   * - With a supply of 1 ohm and 0.5 nH, the core lost its image rejection
+       (18.6 dB after trim) and 1.8 dB of gain in the ac bench, and
+       oscillated near 6.07 GHz in a transient.
+     - The LNA's cascode gates sat on vdd, and 6 pF of decoupling behind
+       the supply's inductance left vdd far from an AC ground at 5.2 GHz.
+       The earlier r' of 137 ohm had been tuned against that supply.
+     - The cascode gates take vdd through a 10 kohm and 2 pF filter, the top
+       level carries 20 pF of cap_cmim across the supply, and r' was swept
+       again (6 to 11.5 um): 8.5 um (about 228 ohm) gives 46.8 dB at the
+       5.20 GHz trim. No oscillation was seen in a 25 ns transient after
+       the change.
+   * - The wake bench gave 6.3 dB of gain where the ac bench gave 8.8 dB.
+     - Gear integration at 12 ps steps damps the 5.2 GHz tone by 2.2 dB.
+     - The RF transients use trapezoidal integration (8.52 dB against 8.64 dB
+       at 4 ps in a check of the core alone).
+   * - NF rose to 6.83 dB at typical after r' grew to 228 ohm.
+     - The output followers and their tails, which the LNA's gain must
+       bury, make most of the noise (section 2.3).
+     - The LNA's differential load xr3 was lengthened from 4 to 8 um: gain
+       from the pins to I 11.0 dB, NF 5.42 dB, S11 -22.9 dB and the trimmed
+       image rejection unchanged at the 5.20 GHz subband (typical).
    * - The wake bench trimmed VC with the bias off.
      - With pd low and no clock edge the sequencer's registers are bistable,
        and the operating point settled in the reset state despite a nodeset.
