@@ -58,7 +58,7 @@ xc3   vcas    vss    cap_cmim    w=36u  l=36u                                   
 * The differential load sets the gain and flattens the Ld tank over corners.
 * It carries no DC current. The gain it leaves buries the output followers'
 * noise, which sets the noise figure.
-xr3   out_p   out_n  vss         rppd   w=1u    l=8u   b=0                            $ 2.2 kohm, gain near 27 dB
+xr3   out_p   out_n  vss         rppd   w=1u    l=8u   b=0                            $ 2.1 kohm, gain near 27 dB
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -42,7 +42,35 @@ The macro's ports are listed in the following table.
 
 ## 3 Results
 
-RESULTS
+The results of the whole sign-off run (`signoff run signoff/budiq.toml`, CI on a
+clean clone, 2026-12-20) are listed in the following table, copied from that
+run's spec/table.md. Every figure comes from schematic simulation, because no
+layout is drawn yet. A row that is not measured belongs to a part that is not
+built yet, and signoff/pending gives every open item with its reason. The
+verdict of that run was SIGNOFF OPEN, so nothing is signed off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Voltage gain, RF pins to I, 5.2 GHz | at least 6 | 9.3726 | dB | slow_cold | 9.3726 | 11.006 | met on the schematic |
+| Voltage gain, RF pins to Q, 5.2 GHz | at least 6 | 9.3808 | dB | slow_cold | 9.3808 | 10.965 | met on the schematic |
+| Noise figure at 5.2 GHz (.noise) | at most 6.5 | 6.1136 | dB | slow_hot | 4.8684 | 6.1136 | met on the schematic |
+| Image rejection after trim, 5.15 to 5.35 GHz, extracted core | at least 30 | 28.51 | dB | slow_hot sample 18 | 28.51 | 47 | missed on the schematic |
+| Input reflection, 5.15 to 5.35 GHz | at most -8 | -22.913 | dB | typical | -28.445 | -22.913 | met on the schematic |
+| In-band gain over supply-to-output gain, 1 to 200 MHz | at least 30 | 45.824 | dB | slow_cold sample 8 | 45.824 | 51.39 | met on the schematic |
+| Power-down release to gain within 1 dB and phase within 2 degrees | at most 300 | 193.3 | ns | slow_cold | 165.6 | 193.3 | met on the schematic |
+| Supply power, awake | at most 20 | 15.908 | mW | typical | 15.908 | 15.908 | met on the schematic |
+| Whole circuit, sequencer acting: lesser of I and Q gain after ready | at least 6 | 10.53 | dB | typical | 10.53 | 10.53 | met on the schematic |
+| Whole circuit, sequencer acting: lesser of I and Q gain after ready | at least 6 | 8.794 | dB | slow_cold | 8.794 | 10.53 | met on the schematic |
+| Bias reference current after supply ramp and after power-down release | at least 10 | 48.594 | uA | slow_cold | 48.594 | 110.11 | met on the schematic |
+| Peak loop gain of the self-biased reference | at most -1 | -6.278 | dB | fast_cold | -6.795 | -6.278 | met on the schematic |
+| Real-number model against transistors, gain at 5.2 GHz | at most 1 |  | dB |  |  |  | not measured |
+| Self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations after detailed route | at most 0 |  |  |  |  |  | not measured |
+| Input third-order intercept, two tones | at least -10 | -13.29 | dBm | typical | -13.29 | -13.29 | missed on the schematic (stretch) |
+| Supply current in power-down, fast corner at 85 C | at most 1 | 7.2799 | uA | fast_cold temp=85 | 7.2799 | 7.2799 | missed on the schematic (stretch) |
 
 ## 4 Use
 
