@@ -30,8 +30,8 @@ xm10  ibias  pre_b  in_n   vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=2             
 * ------------------------------------------------------------------------------
 * Input coupling
 * ------------------------------------------------------------------------------
-xc1   gate_p  in_p   cap_cmim    w=36u  l=36u                                         $ 2 pF, small against Cgs in the match
-xc2   gate_n  in_n   cap_cmim    w=36u  l=36u                                         $ 2 pF, small against Cgs in the match
+xc1   gate_p  in_p   cap_cmim    w=36u  l=36u                                         $ 2 pF, its reactance small beside the match
+xc2   gate_n  in_n   cap_cmim    w=36u  l=36u                                         $ 2 pF, its reactance small beside the match
 
 * ------------------------------------------------------------------------------
 * Input pair

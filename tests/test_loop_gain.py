@@ -71,3 +71,12 @@ def test_failing_simulation_fails(tmp_path):
     result = run(tmp_path, str(deck))
     assert result.returncode != 0
     assert "loop_gain_db" not in result.stdout
+
+
+def test_error_line_with_clean_exit_fails(tmp_path):
+    deck = tmp_path / "erring.sp"
+    text = open(os.path.join(CASES, "loop_tank_high.sp")).read()
+    deck.write_text(text.replace("loop_tank.spice", NETLIST).replace(".end", ".control\nlet bad = 1 / nosuchvector\n.endc\n.end"))
+    result = run(tmp_path, str(deck))
+    assert result.returncode != 0
+    assert "loop_gain_db" not in result.stdout

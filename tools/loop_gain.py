@@ -181,9 +181,13 @@ def main(argv=None):
     for line in run.stdout.splitlines():
         if FIGURE.match(line):
             print(line.strip())
+    # ngspice can exit 0 after an error line, so those lines fail the run too.
+    fault = re.search(r"(?im)^.*(error|timestep too small|simulation\(s\) aborted|no convergence).*$", run.stdout + run.stderr)
     try:
         if run.returncode != 0:
             raise LoopError(f"ngspice exited with {run.returncode}")
+        if fault:
+            raise LoopError(f"ngspice reported: {fault[0].strip()}")
         gain = peak_db(result)
     except LoopError as error:
         sys.stderr.write(run.stdout[-2000:] + run.stderr[-2000:])
