@@ -281,3 +281,59 @@ def test_sequencer_counts_come_from_the_rtl():
     assert model_bench.sequencer_counts((ROOT / "rtl" / "budiq_seq.sv").read_text())[1] == "-DSEQ_PRE_CYCLES=17"
     with pytest.raises(model_bench.bench_tools.RunFailed):
         model_bench.sequencer_counts(text.replace("PRE_CYCLES", "PRE_COUNT"))
+
+
+# ------------------------------------------------------------------------------
+# Image rejection against VC, model against transistors
+# ------------------------------------------------------------------------------
+
+def scan_table(ratios):
+    """A scan table over the 5.20 GHz subband where jQ/I is each real ratio g,
+    so that the image rejection is 20 log10((1 + g) / (1 - g))."""
+    frequency = np.array([5.2e9, 5.225e9, 5.25e9])
+    i = np.full(3, 0.3 + 0.1j)
+    q = -1j * i * np.array(ratios)
+    return {"frequency": frequency, "in_re": np.ones(3), "in_im": np.zeros(3), "i_re": i.real, "i_im": i.imag,
+            "q_re": q.real, "q_im": q.imag}
+
+
+def irr_of(g):
+    return 20 * math.log10((1 + g) / (1 - g))
+
+
+def test_irr_against_vc_pairs_the_worst_of_the_band(monkeypatch):
+    # Model points: VC 0.5 worst at 5.25 GHz (30 dB), VC 0.6 worst at 5.20 GHz (33 dB);
+    # a point outside the subband (5.30 GHz, 10 dB) must not count
+    points = np.array([[vc, f, 5.0, 5.0, -90.0, irr] for vc, f, irr in
+                       ((0.5, 5.2e9, 40), (0.5, 5.225e9, 35), (0.5, 5.25e9, 30), (0.5, 5.3e9, 10),
+                        (0.6, 5.2e9, 33), (0.6, 5.225e9, 36), (0.6, 5.25e9, 39), (0.6, 5.3e9, 10))])
+    monkeypatch.setattr(model_bench.records, "sweep", lambda *args: points)
+    tables = {0.6: scan_table((0.9, 0.98, 0.99)), 0.5: scan_table((0.99, 0.98, 0.95))}
+    found = model_bench.irr_against_vc("unused.params", tables, 0.98)
+    assert [vc for vc, _, _ in found] == [0.5, 0.6]
+    assert found[0][1] == 30 and found[1][1] == 33
+    assert found[0][2] == pytest.approx(irr_of(0.95)) and found[1][2] == pytest.approx(irr_of(0.9))
+    assert irr_of(0.9) == pytest.approx(25.58, abs=0.01)
+
+
+def test_irr_pairs_need_the_model_at_every_vc():
+    with pytest.raises(RunFailed):
+        model_bench.irr_pairs({0.5: [30.0]}, {0.5: 31.0, 0.55: 32.0})
+    with pytest.raises(RunFailed):
+        model_bench.irr_pairs({0.5: [30.0]}, {0.5: 31.0})
+
+
+def test_irr_against_vc_written_as_the_datasheet_reads_it(tmp_path):
+    import datasheet
+    path = tmp_path / model_bench.IRR_VC_TABLE
+    model_bench.write_irr_vc(path, [(0.5, 30.0, 31.5), (0.6, 33.25, 32.0)])
+    found = datasheet.table(path, ("vc", "model_irr_db", "core_irr_db"))
+    assert list(found["vc"]) == [0.5, 0.6] and list(found["core_irr_db"]) == [31.5, 32.0]
+
+
+def test_irr_against_vc_runs_the_model_on_the_trim_grid(tmp_path):
+    # The model in Icarus from 0.10 to 0.15 V: its VC keys must meet the scan's
+    tables = {0.1: scan_table((0.9, 0.9, 0.9)), 0.15: scan_table((0.9, 0.9, 0.9))}
+    found = model_bench.irr_against_vc(CASES / "budiq_model_typical.params", tables, 0.15)
+    assert [vc for vc, _, _ in found] == [0.1, 0.15]
+    assert all(np.isfinite(model) for _, model, _ in found)

@@ -10,7 +10,10 @@ parameter file budiq_model.params into SIGNOFF_DIR, trims VC for the
 5.20 GHz subband on the whole core, and compares the model in Icarus with
 the whole core's .ac at that VC and 5.2 GHz. Prints gain_error_db, the larger
 of the I and Q gain errors, and the model's own gain_db, irr_db and
-settle_ns.
+settle_ns. Writes model_irr_vc.txt into SIGNOFF_DIR: the worst image
+rejection over the 5.20 GHz subband of the model and of the whole core at
+each VC that the trim's scans simulated (columns vc, model_irr_db,
+core_irr_db), for the datasheet.
 """
 
 import math
@@ -27,6 +30,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import budiq_bench as bench_tools
 import budiq_measure as measure
 import model_params as model
+import model_records as records
 
 
 BENCHES = bench_tools.ROOT / "benches"
@@ -35,6 +39,7 @@ FREQUENCY = 5.2e9
 TABLE_SWEEP = (7, 5.10e9, 5.40e9)
 VC_STEP = 0.025
 TEST_CURRENT = 1e-3
+IRR_VC_TABLE = "model_irr_vc.txt"
 LOOP_NODES = ("la", "lb", "y", "z", "dn")
 BRANCH_NODES = ("lb", "y", "g", "w", "z", "dn")
 PROBE = {"la": "v(xdut.la)", "lb": "v(xdut.lb)", "y": "v(xdut.xqgen.y)", "g": "v(xdut.xqgen.g)",
@@ -282,6 +287,35 @@ def core_response(bench, core, vc):
             20 * math.log10(abs(out_i / pins)), float(measure.irr_db([out_i], [out_q])[0]))
 
 
+def irr_pairs(model_worst, core_worst):
+    """(vc, model irr, core irr) at each VC of core_worst, a {vc: dB} map;
+    model_worst is {vc: [dB]} as records.subband_worst gives it for one band."""
+    found = []
+    for vc in sorted(core_worst):
+        key = round(float(vc), 4)
+        if key not in model_worst:
+            raise bench_tools.RunFailed(f"the model's sweep holds no VC {key:.4f}")
+        found.append((key, float(model_worst[key][0]), float(core_worst[vc])))
+    if len(found) < 2:
+        raise bench_tools.RunFailed("image rejection against VC needs two or more VC values")
+    return found
+
+
+def irr_against_vc(params, tables, top):
+    """The model's sweep on the trim's VC grid over the 5.20 GHz subband, against
+    the whole core's scan tables (a table a VC); rows of irr_pairs."""
+    points = records.sweep(params, bench_tools.VC_LOW, top, bench_tools.FINE_STEP, BAND[0], BAND[1],
+                           (BAND[1] - BAND[0]) / 2)
+    model_worst = records.subband_worst(points, (BAND[0],), BAND[1] - BAND[0])
+    core_worst = {vc: float(np.min(bench_tools.band_irr(table, BAND))) for vc, table in tables.items()}
+    return irr_pairs(model_worst, core_worst)
+
+
+def write_irr_vc(path, pairs):
+    lines = ["vc model_irr_db core_irr_db", *(f"{vc:.4f} {m:.6g} {c:.6g}" for vc, m, c in pairs)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def sequencer_counts(text):
     """budiq_seq's default counts, as iverilog defines for the wake-up testbench."""
     defines = []
@@ -335,11 +369,12 @@ def main(argv):
         params = bench.folder / "budiq_model.params"
         model.write_params(params, header(bench), scalars, tables, vc_list, branches)
 
-        (choice,), _ = bench_tools.trim(bench, core, [BAND], (3, *BAND))
+        (choice,), scans = bench_tools.trim(bench, core, [BAND], (3, *BAND))
         vc, trim_irr, near = choice
         core_i, core_q, core_pins_i, core_irr = core_response(bench, core, vc)
         figures = run_model(bench, params, vc)
         error = model.gain_error((figures["model_gain_i_db"], figures["model_gain_q_db"]), (core_i, core_q))
+        write_irr_vc(bench.folder / IRR_VC_TABLE, irr_against_vc(params, scans, bench.vdd - bench_tools.VC_LOW))
     except (bench_tools.RunFailed, measure.BadInput, OSError, subprocess.TimeoutExpired) as failure:
         raise SystemExit(f"model_bench: {failure}")
 

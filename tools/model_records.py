@@ -76,14 +76,14 @@ def points(text):
     return table
 
 
-def subband_worst(table):
+def subband_worst(table, subbands=SUBBANDS, width=WIDTH):
     """{vc: [worst image rejection of each subband]} from a sweep's rows."""
     found = {}
     for vc in np.unique(table[:, 0]):
         rows = table[table[:, 0] == vc]
         worst = []
-        for start in SUBBANDS:
-            inside = (rows[:, 1] >= start - 1e3) & (rows[:, 1] <= start + WIDTH + 1e3)
+        for start in subbands:
+            inside = (rows[:, 1] >= start - 1e3) & (rows[:, 1] <= start + width + 1e3)
             if not inside.any():
                 raise BadInput(f"the sweep holds no frequency in the {start / 1e9:.2f} GHz subband")
             worst.append(float(rows[inside, 5].min()))
