@@ -12,24 +12,32 @@
 
 module model_wake_tb;
 
-  // Sequencer edges after the release at 0 ns. The 100 MHz clock's first edge
-  // comes 5 ns after the release, as in the wake bench, two edges synchronise
-  // it and bias_en follows the third. The counts are budiq_seq's own defaults,
-  // which tools/model_bench.py reads from the RTL and defines here.
-  localparam real EDGE_NS  = 10.0;
-  localparam real BIAS_NS  = 5.0 + 2 * EDGE_NS;
-  localparam real PRE_NS   = BIAS_NS + `SEQ_BIAS_CYCLES * EDGE_NS;
-  localparam real END_NS   = PRE_NS + `SEQ_PRE_CYCLES * EDGE_NS;
-  localparam real READY_NS = END_NS + `SEQ_READY_CYCLES * EDGE_NS;
-  localparam real STOP_NS  = 1000.0;
-  localparam real SAMPLE   = 0.5;
-  localparam int  SAMPLES  = 2000;
+  // The sequencer RTL drives the model. pd rises at 1 ns, which clears it
+  // (a value given at time 0 makes no edge), and is released at RELEASE_NS; the 100 MHz clock's first rising edge comes
+  // 5 ns after the release, as in the wake bench. The record starts at the
+  // release, one sample every SAMPLE ns.
+  localparam real RELEASE_NS = 20.0;
+  localparam real HALF_NS    = 5.0;
+  localparam real STOP_NS    = 1000.0;
+  localparam real SAMPLE     = 0.5;
+  localparam int  SAMPLES    = 2000;
 
-  logic bias_en = 1'b0;
-  logic pre     = 1'b0;
-  real  vc      = 0.6;
-  real  freq    = 5.2e9;
+  logic clk   = 1'b0;
+  logic rst_n = 1'b1;
+  logic pd    = 1'b0;
+  wire  bias_en, pre, ready;
+  real  vc    = 0.6;
+  real  freq  = 5.2e9;
   real  gain_i_db, gain_q_db, phase_deg, irr_db;
+
+  budiq_seq seq (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .pd      (pd),
+    .bias_en (bias_en),
+    .pre     (pre),
+    .ready   (ready)
+  );
 
   budiq_model #(.PARAMS(`MODEL_PARAMS)) dut (
     .bias_en   (bias_en),
@@ -51,22 +59,27 @@ module model_wake_tb;
   // Stimulus
   // ---------------------------------------------------------------------------
 
+  always #(HALF_NS) clk = ~clk;
+
   initial begin
     if (!$value$plusargs("vc=%f", vc)) $fatal(1, "model_wake_tb: no +vc= given");
     if ($value$plusargs("freq=%f", freq)) ;
-    #(BIAS_NS) bias_en = 1'b1;
-    #(PRE_NS - BIAS_NS) pre = 1'b1;
-    #(END_NS - PRE_NS) pre = 1'b0;
+    #1 pd = 1'b1;
+    #(RELEASE_NS - 1) pd = 1'b0;
   end
 
   // ---------------------------------------------------------------------------
   // Record and figures
   // ---------------------------------------------------------------------------
 
+  real ready_ns = -1.0;
+  always @(posedge ready) if (ready_ns < 0) ready_ns = $realtime - RELEASE_NS;
+
   initial begin
-    real off_phase, settle, irr_ready, irr_worst;
+    real off_phase, settle, irr_worst;
     int  ready_at;
 
+    #(RELEASE_NS);
     for (int n = 0; n < SAMPLES; n++) begin
       #(SAMPLE);
       record_i[n] = gain_i_db;
@@ -89,9 +102,11 @@ module model_wake_tb;
         settle = (n + 1) * SAMPLE;
     end
 
-    ready_at  = $rtoi(READY_NS / SAMPLE) - 1;
-    irr_ready = record_r[ready_at];
-    irr_worst = irr_ready;
+    if (ready_ns < 0) $fatal(1, "model_wake_tb: ready did not rise within %0.0f ns", STOP_NS);
+    if (bias_en !== 1'b1 || pre !== 1'b0 || ready !== 1'b1)
+      $fatal(1, "model_wake_tb: the sequencer ends in %b%b%b, not awake", bias_en, pre, ready);
+    ready_at  = $rtoi(ready_ns / SAMPLE) - 1;
+    irr_worst = record_r[ready_at];
     for (int n = ready_at; n < SAMPLES; n++) if (record_r[n] < irr_worst) irr_worst = record_r[n];
 
     $display("model_gain_i_db = %.6g", record_i[SAMPLES - 1]);
@@ -100,6 +115,7 @@ module model_wake_tb;
     $display("model_irr_db = %.6g", record_r[SAMPLES - 1]);
     $display("model_settle_ns = %.6g", settle);
     $display("model_irr_ready_db = %.6g", irr_worst);
+    $display("model_ready_ns = %.6g", ready_ns);
     $finish;
   end
 

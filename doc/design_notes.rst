@@ -387,6 +387,20 @@ corner or the extracted core is named.
        start-up figures, and an irr sample takes about 30 s. KLU aborts .ac
        where a nodeset lands on a node that only sources and inductors join
        (the RF pins), so only nodes inside the instances are seeded.
+   * - The model gave its full gain while precharge was closed, where the
+       transistors lose 1.8 dB to I at typical.
+     - The model had no path for the closed switches' RF load on the
+       coupling nodes.
+     - benches/model_precharge.sp measures the outputs with the switches
+       closed against open, and the model scales its outputs by that ratio
+       while pre is high. Its VC sweep opens precharge before each point.
+   * - The model's wake-up ran on a schedule that the sequencer no longer
+       made, after precharge was retimed.
+     - The model's wake-up testbench held the sequencer's edge times typed
+       in.
+     - The sequencer RTL itself, with the kit's clock gate model, drives
+       the model in that testbench, and the bench prints ready's time
+       (model_ready_ns), with a test.
 
 2 Records
 =========

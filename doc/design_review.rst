@@ -72,7 +72,7 @@ failing case, its severity, the fix and the test or run that covers it.
        by 30 mV each way.
      - The irr bench's supply steps (row image_rejection).
    * - R7
-     - A dead macro still gives |Q/I| = 1/wRC, so the irr bench could print
+     - A dead macro still gives ``|Q/I| = 1/wRC``, so the irr bench could print
        30 dB or more for a bias at zero current.
      - medium
      - The irr bench prints the bias current and the gain and gives no irr_db
@@ -294,3 +294,74 @@ measured the layout. The findings are listed in the following table.
      - VC must be trimmed again after a temperature change of about 30 K,
        which the README states.
      - Not covered by a bench. The figure comes from the reviewer's runs.
+
+
+4 Findings on the model, the sequencer's checks and the datasheet
+==================================================================
+
+The real-number model, its command bench, the sequencer's bench and the
+datasheet's generator were read against the specification and run at the
+typical corner and at the corners named below. The findings are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model left the closed precharge switches out of its RF path, so
+       it gave the full gain while pre was high. On transistors the closed
+       switches take 1.8 dB off the gain to I at typical (model bench,
+       pre_gain_i_db -1.796, extracted core with the schematic LNA and
+       bias), so the model's gain during precharge was not the
+       transistors'.
+     - medium
+     - benches/model_precharge.sp measures each output with the switches
+       closed against open, and the model scales its outputs by that ratio
+       while pre is high.
+     - The model bench at every corner (row model_agreement, and the
+       printed pre_gain_i_db); tests/test_model_sv.py.
+   * - M2
+     - The model's sweep over VC held precharge closed so that the
+       varactor's gate followed each step at once. With M1 in the model the
+       records would have shown the loaded response.
+     - medium
+     - Precharge closes for 40 ns after each VC step and opens again before
+       the points are taken.
+     - ``make records-model`` (doc/records/model_vc.rst), and the model
+       bench's table of image rejection against VC, model against
+       transistors, which the datasheet plots.
+   * - M3
+     - The model's wake-up testbench held the sequencer's edge times typed
+       in. When precharge was retimed (one cycle after bias_en, 17 cycles)
+       they went stale, and the model's settling time was taken for a
+       schedule that the RTL no longer made.
+     - medium
+     - The sequencer RTL, with the kit's clock gate model, drives the model
+       in that testbench, from pd's release with a 100 MHz clock, and the
+       bench prints ready's time as model_ready_ns.
+     - tests/test_model_params.py (ready 245 ns after the release); the
+       model bench at every corner (its settle_ns). The logic bench runs
+       the RTL and the gate netlist around the model (row sequencer_bench).
+   * - M4
+     - The model's wake-up block deck (benches/model_settle.sp) stopped at
+       slow_hot on the varactor well's junction diode, which the loop's
+       fall takes 0.17 V below vss.
+     - low
+     - The deck leaves the diode out (0.03 pF of the well's 6 pF) and keeps
+       its own precharge timing. The macro's benches keep the diode.
+     - The wake bench with the diode at every corner (row wake_time). The
+       model's timing is not checked against a deck with the diode.
+   * - M5
+     - The model's block decks characterise the LNA, the followers and the
+       precharge switches at the fixture's VC of 0.6 V, not at the trim, so
+       the load on each block is not exactly the trimmed one.
+     - low
+     - Not changed. Only the capacitor branch is tabulated over VC.
+     - Row model_agreement at the trimmed VC at every corner: 0.017 dB at
+       worst in the last full run.

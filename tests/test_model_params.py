@@ -273,14 +273,16 @@ def test_loop_resistors_are_found_in_the_netlist():
         model_bench.instances(netlist, "budiq_bias", "rppd", ("lb", "y"))
 
 
-def test_sequencer_counts_come_from_the_rtl():
-    text = "parameter int unsigned BIAS_CYCLES  = 1,\nparameter int unsigned PRE_CYCLES   = 17,\n" \
-           "parameter int unsigned READY_CYCLES = 4\n"
-    assert model_bench.sequencer_counts(text) == ["-DSEQ_BIAS_CYCLES=1", "-DSEQ_PRE_CYCLES=17",
-                                                  "-DSEQ_READY_CYCLES=4"]
-    assert model_bench.sequencer_counts((ROOT / "rtl" / "budiq_seq.sv").read_text())[1] == "-DSEQ_PRE_CYCLES=17"
-    with pytest.raises(model_bench.bench_tools.RunFailed):
-        model_bench.sequencer_counts(text.replace("PRE_CYCLES", "PRE_COUNT"))
+def test_model_wake_is_driven_by_the_sequencer_rtl(tmp_path, monkeypatch):
+    # Release to ready: first edge 5 ns after the release, two synchroniser
+    # edges, then BIAS_CYCLES + PRE_CYCLES + READY_CYCLES = 1 + 17 + 4 cycles of 10 ns
+    setup = model_bench.bench_tools.Setup(tmp_path, 1.2, "", "")
+    figures = model_bench.run_model(setup, CASES / "budiq_model_typical.params", 0.45)
+    assert figures["model_ready_ns"] == pytest.approx(245.0)
+    assert 150.0 < figures["model_settle_ns"] < figures["model_ready_ns"]
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RunFailed, match="sg13g2_stdcell.v"):
+        model_bench.run_model(setup, CASES / "budiq_model_typical.params", 0.45)
 
 
 # ------------------------------------------------------------------------------

@@ -40,6 +40,7 @@ TABLE_SWEEP = (7, 5.10e9, 5.40e9)
 VC_STEP = 0.025
 TEST_CURRENT = 1e-3
 IRR_VC_TABLE = "model_irr_vc.txt"
+CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 LOOP_NODES = ("la", "lb", "y", "z", "dn")
 BRANCH_NODES = ("lb", "y", "g", "w", "z", "dn")
 PROBE = {"la": "v(xdut.la)", "lb": "v(xdut.lb)", "y": "v(xdut.xqgen.y)", "g": "v(xdut.xqgen.g)",
@@ -316,23 +317,18 @@ def write_irr_vc(path, pairs):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def sequencer_counts(text):
-    """budiq_seq's default counts, as iverilog defines for the wake-up testbench."""
-    defines = []
-    for name in ("BIAS_CYCLES", "PRE_CYCLES", "READY_CYCLES"):
-        match = re.search(rf"parameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
-        if not match:
-            raise bench_tools.RunFailed(f"rtl/budiq_seq.sv gives no default for {name}")
-        defines.append(f"-DSEQ_{name}={match[1]}")
-    return defines
-
-
 def run_model(bench, params, vc):
-    """The model in Icarus through benches/model_wake_tb.sv; its printed figures."""
+    """The model in Icarus through benches/model_wake_tb.sv, driven by the
+    sequencer RTL with the kit's clock gate model; its printed figures."""
     binary = bench.folder / "model_wake.vvp"
-    counts = sequencer_counts((bench_tools.ROOT / "rtl" / "budiq_seq.sv").read_text())
-    compile_line = ["iverilog", "-g2012", "-o", str(binary), f'-DMODEL_PARAMS="{params}"', *counts,
-                    str(bench_tools.ROOT / "rtl" / "budiq_model.sv"), str(BENCHES / "model_wake_tb.sv")]
+    cells = Path(os.environ.get("PDK_ROOT", "")) / CELLS
+    sources = [bench_tools.ROOT / "rtl" / "budiq_seq.sv", bench_tools.ROOT / "rtl" / "budiq_model.sv",
+               BENCHES / "model_wake_tb.sv", cells / "sg13g2_udp.v", cells / "sg13g2_stdcell.v"]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise bench_tools.RunFailed(f"missing {', '.join(missing)}")
+    compile_line = ["iverilog", "-g2012", "-s", "model_wake_tb", "-o", str(binary), f'-DMODEL_PARAMS="{params}"',
+                    *map(str, sources)]
     for command in (compile_line, ["vvp", "-n", str(binary), f"+vc={vc:.4f}"]):
         done = subprocess.run(command, cwd=bench.folder, capture_output=True, text=True, timeout=600)
         with open(bench.folder / "model_icarus.log", "a") as log:
@@ -341,7 +337,7 @@ def run_model(bench, params, vc):
             raise bench_tools.RunFailed(f"{command[0]} failed: {(done.stdout + done.stderr).strip()[-400:]}")
     figures = dict(bench_tools.figures(done.stdout))
     wanted = ("model_gain_i_db", "model_gain_q_db", "model_phase_deg", "model_irr_db", "model_settle_ns",
-              "model_irr_ready_db")
+              "model_irr_ready_db", "model_ready_ns")
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise bench_tools.RunFailed(f"the model printed no {', '.join(missing)}")
