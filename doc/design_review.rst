@@ -358,10 +358,11 @@ the following table.
      - The wake bench with the diode at every corner (row wake_time). The
        model's timing is not checked against a deck with the diode.
    * - M5
-     - The model's block decks characterise the LNA, the followers and the
+     - The model's block decks characterised the LNA, the followers and the
        precharge switches at the fixture's VC of 0.6 V, not at the trim, so
-       the load on each block is not exactly the trimmed one.
+       the load on each block was not the trimmed one.
      - low
-     - Not changed. Only the capacitor branch is tabulated over VC.
-     - Row model_agreement at the trimmed VC at every corner: 0.017 dB at
-       worst in the last full run.
+     - The model bench trims VC first and runs the block decks at the
+       trimmed VC. The capacitor branch alone is tabulated over VC.
+     - Row model_agreement at the trimmed VC at every corner; the VC is
+       written in the parameter file's header.

@@ -339,3 +339,11 @@ def test_irr_against_vc_runs_the_model_on_the_trim_grid(tmp_path):
     found = model_bench.irr_against_vc(CASES / "budiq_model_typical.params", tables, 0.15)
     assert [vc for vc, _, _ in found] == [0.1, 0.15]
     assert all(np.isfinite(model) for _, model, _ in found)
+
+
+def test_block_deck_without_a_vc_source_fails(tmp_path, monkeypatch):
+    (tmp_path / "model_plain.sp").write_text("BUDIQ plain\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(model_bench, "BENCHES", tmp_path)
+    setup = model_bench.bench_tools.Setup(tmp_path, 1.2, "", "")
+    with pytest.raises(RunFailed, match="no source vvc"):
+        model_bench.run_deck(setup, "model_plain", vc=0.45)

@@ -4,10 +4,10 @@
 # ==============================================================================
 """Usage: model_bench.py
 
-Runs under signoff as a command bench. Simulates the core's blocks one at a
-time with their real neighbours (benches/model_*.sp), writes the model's
-parameter file budiq_model.params into SIGNOFF_DIR, trims VC for the
-5.20 GHz subband on the whole core, and compares the model in Icarus with
+Runs under signoff as a command bench. Trims VC for the 5.20 GHz subband on
+the whole core, simulates the core's blocks one at a time with their real
+neighbours at that VC (benches/model_*.sp), writes the model's parameter file
+budiq_model.params into SIGNOFF_DIR, and compares the model in Icarus with
 the whole core's .ac at that VC and 5.2 GHz. Prints gain_error_db, the larger
 of the I and Q gain errors, and the model's own gain_db, irr_db and
 settle_ns. Writes model_irr_vc.txt into SIGNOFF_DIR: the worst image
@@ -60,10 +60,17 @@ def core_fixture():
     return [".include budiq.spice", *text.split("\n"), "* KLU, as in benches/model_lna.sp", ".options klu"]
 
 
-def run_deck(bench, name, nodes=""):
-    """One of the block decks in benches/, with the macro's netlist and optional nodesets."""
+def run_deck(bench, name, nodes="", vc=None):
+    """One of the block decks in benches/, with the macro's netlist, optional
+    nodesets, and VC set on the deck's source vvc where vc is given."""
     deck = BENCHES / f"{name}.sp"
     lines, control = bench_tools.split_deck(deck.read_text(), deck.parent)
+    if vc is not None:
+        included = [Path(match[1]).read_text() for match in
+                    (re.match(r'(?i)\.include\s+"([^"]+)"', line) for line in lines) if match]
+        if not re.search(r"(?im)^vvc\s", "\n".join([*lines, *included])):
+            raise bench_tools.RunFailed(f"benches/{name}.sp has no source vvc to set VC on")
+        control = [f"alter vvc dc = {vc:.4f}", *control]
     text = bench_tools.circuit(bench, lines, f"BUDIQ {name}")
     return bench_tools.run(bench.folder, name, "\n".join([text, nodes, ".control", *control, ".endc"]))
 
@@ -152,7 +159,7 @@ def passives(bench, level):
 # Characterisation
 # ------------------------------------------------------------------------------
 
-def settle_parameters(bench, gate_v, overdrive):
+def settle_parameters(bench, gate_v, overdrive, vc):
     """Bias and loop timing, settled levels, kicks and time constants from model_settle.sp.
 
     The bias timing comes from the constant-gm core's own current, and the
@@ -162,7 +169,7 @@ def settle_parameters(bench, gate_v, overdrive):
     one, sags while precharge loads it, and that sag belongs in the fitted
     time constant.
     """
-    run_deck(bench, "model_settle")
+    run_deck(bench, "model_settle", vc=vc)
     records = {}
     for label in ("pre", "slow"):
         table = measure.read_table(bench.folder / f"model_settle_{label}.txt", 10)
@@ -199,24 +206,26 @@ def settle_parameters(bench, gate_v, overdrive):
             "gate_tau_pre": gate_pre, "well_tau_slow": well_slow, "well_tau_pre": well_pre}
 
 
-def characterise(bench, core, nodes):
-    """Every parameter of the model, as (scalars, frequency tables, VC list, branch tables)."""
+def characterise(bench, core, nodes, vc):
+    """Every parameter of the model, as (scalars, frequency tables, VC list, branch tables).
+    The block decks run at the trimmed VC, so that each block sees the load
+    and source that it has in use."""
     scalars = {"vdd": bench.vdd, "tone_emf": 0.0, "loop_compression": 1.0}
 
     # LNA loaded by the generator
-    run_deck(bench, "model_lna", nodes)
+    run_deck(bench, "model_lna", nodes, vc)
     _, gate_v, ids, gm = measure.read_table(bench.folder / "model_lna_op.txt", 4).values()
     frequency, found = model.phasor_table(bench.folder / "model_lna.txt", ("gain",))
     peak, f0, q, _ = model.fit_lna(frequency, found["gain"])
     scalars.update(lna_gain=peak, lna_f0=f0, lna_q=q, lna_gate_v=gate_v[0], lna_overdrive=model.overdrive(ids[0], gm[0]))
 
     # Wake-up, then R, r' and L at the loop's DC level
-    scalars.update(settle_parameters(bench, scalars["lna_gate_v"], scalars["lna_overdrive"]))
+    scalars.update(settle_parameters(bench, scalars["lna_gate_v"], scalars["lna_overdrive"], vc))
     r_i, r_bal, inductor_l, inductor_r = passives(bench, scalars["loop_dc_on"])
     scalars.update(r_i=r_i, r_bal=r_bal, inductor_l=inductor_l, inductor_r=inductor_r)
 
     # Drive followers between the LNA and the loop
-    run_deck(bench, "model_drive", nodes)
+    run_deck(bench, "model_drive", nodes, vc)
     frequency, signal = model.phasor_table(bench.folder / "model_drive_signal.txt", ("vd", *LOOP_NODES))
     _, into_la = model.phasor_table(bench.folder / "model_drive_la.txt", LOOP_NODES)
     _, into_dn = model.phasor_table(bench.folder / "model_drive_dn.txt", LOOP_NODES)
@@ -225,7 +234,7 @@ def characterise(bench, core, nodes):
     y_x = model.shunt_x(signal, z_l, r_i, r_bal)
 
     # Output followers into the mixer loads
-    run_deck(bench, "model_output", nodes)
+    run_deck(bench, "model_output", nodes, vc)
     out_frequency, outputs = model.phasor_table(bench.folder / "model_output.txt", ("gain_i", "gain_q"))
     if not np.allclose(out_frequency, frequency):
         raise bench_tools.RunFailed("the drive and output runs hold other frequencies")
@@ -240,7 +249,7 @@ def characterise(bench, core, nodes):
         tables[f"drive_{label}_im"] = z[:, row, col].imag
 
     # RF response with the precharge switches closed, against open
-    run_deck(bench, "model_precharge", nodes)
+    run_deck(bench, "model_precharge", nodes, vc)
     _, opened = model.phasor_table(bench.folder / "model_precharge_open.txt", ("out_i", "out_q"))
     _, closed = model.phasor_table(bench.folder / "model_precharge_closed.txt", ("out_i", "out_q"))
     for name, key in (("pre_i", "out_i"), ("pre_q", "out_q")):
@@ -344,13 +353,14 @@ def run_model(bench, params, vc):
     return figures
 
 
-def header(bench):
+def header(bench, vc):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     where = ", ".join(f"{key.lower()} {os.environ[f'SIGNOFF_{key}']}"
                       for key in ("PROCESS", "VDD", "TEMP") if f"SIGNOFF_{key}" in os.environ)
     return [f"budiq_model parameters, corner {corner} ({where})",
             "Generated by tools/model_bench.py (signoff bench model) from the block runs of that corner,",
-            "with the netlists that signoff supplied (the drawn generator's extraction where it has a layout).",
+            "with the netlists that signoff supplied (the drawn generator's extraction where it has a layout),",
+            f"the block decks at the 5.20 GHz subband's trimmed VC of {vc:.4f} V.",
             "SI units. Tables: NAME.J over frequency J, vc.K, NAME.K.J over VC K and frequency J."]
 
 
@@ -361,12 +371,12 @@ def main(argv):
         bench = bench_tools.setup()
         base = bench_tools.circuit(bench, core_fixture(), "BUDIQ model: whole core")
         core = bench_tools.settled(bench, base)
-        scalars, tables, vc_list, branches = characterise(bench, core, core[len(base):])
-        params = bench.folder / "budiq_model.params"
-        model.write_params(params, header(bench), scalars, tables, vc_list, branches)
-
         (choice,), scans = bench_tools.trim(bench, core, [BAND], (3, *BAND))
         vc, trim_irr, near = choice
+
+        scalars, tables, vc_list, branches = characterise(bench, core, core[len(base):], vc)
+        params = bench.folder / "budiq_model.params"
+        model.write_params(params, header(bench, vc), scalars, tables, vc_list, branches)
         core_i, core_q, core_pins_i, core_irr = core_response(bench, core, vc)
         figures = run_model(bench, params, vc)
         error = model.gain_error((figures["model_gain_i_db"], figures["model_gain_q_db"]), (core_i, core_q))
