@@ -64,13 +64,16 @@ precharge ends (edge 25 of clk after the release, 240 to 250 ns).
 
 ## 4 Results
 
-The results of the whole sign-off run of every configuration (`.ci/run` on a
-clean clone, 2026-12-21) are listed in the following table, copied from that run's
-spec/table.md. budiq_qgen is simulated as its extracted layout in every bench of
-the macro, and the LNA and bias as schematics, so signoff's own status words
-("on the schematic") are left out and the source is given per row. The verdict
-of the macro's configuration was SIGNOFF PASS, and that of the drawn core's was
-SIGNOFF PASS. The two stretch rows gate nothing and stay printed as missed.
+The results below come from the release check of the macro,
+`signoff run signoff/budiq.toml --release`, and a whole run of
+`signoff run signoff/budiq_qgen.toml`, both on a clean clone of commit 363335e
+with an empty HOME (2026-12-21). The table is copied from that run's
+spec/table.md. budiq_qgen is simulated as its extracted layout in every bench
+of the macro, and the LNA and bias as schematics, so signoff's own status words
+("on the schematic") are left out and the source is given per row. The two
+stretch rows gate nothing and stay printed as missed. Later commits change
+only documents, the datasheet's generated files and the headings of the
+model's records.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -87,7 +90,7 @@ SIGNOFF PASS. The two stretch rows gate nothing and stay printed as missed.
 | Bias reference current after supply ramp and after power-down release | at least 10 | 18.989 | uA | slow_cold | 18.989 | 115.48 | met | extracted core, schematic LNA and bias |
 | Peak loop gain of the self-biased reference | at most -1 | -4.154 | dB | slow_cold | -4.574 | -4.154 | met | extracted core, schematic LNA and bias |
 | Worst phase margin of the feedback amplifiers in the bias block | at least 45 | 61.44 | degrees | fast_cold | 61.44 | 73.21 | met | extracted core, schematic LNA and bias |
-| Real-number model against transistors, gain at 5.2 GHz | at most 1 | 0.01701 | dB | fast_cold | 0.005913 | 0.01701 | met | model against extracted core |
+| Real-number model against transistors, gain at 5.2 GHz | at most 1 | 0.008307 | dB | slow_cold | 0.0008339 | 0.008307 | met | model against extracted core |
 | Self-checking sequencer bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and gates (Icarus) |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and gates (Icarus) |
 | Worst setup slack, slow and fast, 5 percent derate | at least 0 | 3.826 | ns | typical | 3.826 | 3.826 | met | routed layout (OpenROAD) |
@@ -109,6 +112,43 @@ LVS, and gave the rows below in the same run.
 | Image rejection after trim, 5.20 to 5.25 GHz, extracted core in the macro | at least 30 | 37.889 | dB | slow_cold | 37.889 | 42.106 | met | extracted core in the macro |
 | Series wiring resistance of the capacitor branch, Y tap to Z tap | at most 1 | 0.7253 | ohm | typical | 0.7253 | 0.7253 | met | drawn layout, Magic's resistance extraction |
 
+### 4.1 Release check
+
+`signoff run signoff/budiq.toml --release` holds every row to its bar with
+nothing open: signoff/pending is empty, and no row is out of reach. It printed
+the following lines (2026-12-21, 1542 s on 8 cores):
+
+```
+signoff 1.6c: budiq (models, ihp-sg13g2); logs in build/signoff/budiq
+N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the macro is analog, so its rows judge transistor benches, the real-number model and the sequencer's own runs
+N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the macro is analog, so its rows judge transistor benches, the real-number model and the sequencer's own runs
+N/A   rebuilt      no [[rebuilt]] view is listed
+N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the macro is analog, so its rows judge transistor benches, the real-number model and the sequencer's own runs
+N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the macro is analog, so its rows judge transistor benches, the real-number model and the sequencer's own runs
+PASS  lock         2 of 2 items passed, 0 s
+PASS  spec         24 of 24 items passed, 1261 s
+        note: budiq_lna, budiq_bias: simulated from the SPICE netlist, with no layout extracted
+        note: supply_power: the specification bounds supply power at the typical corner only
+        note: function_typical: the whole circuit is first proven at the typical corner on its own
+        note: sequencer_bench: logic is judged by its own simulator at one corner
+        note: sequencer_reset: logic is judged by its own simulator at one corner
+        note: sequencer_setup_slack: the flow times its own slow and fast corners in one run
+        note: sequencer_hold_slack: the flow times its own slow and fast corners in one run
+        note: sequencer_routing: the flow routes once, with its own corners
+        note: stretch row iip3, missed on the schematic: -14.73 dBm (at least -10) at typical
+        note: stretch row powerdown_current, missed on the schematic: 8.320257 uA (at most 1) at fast_cold temp=85
+        note: commands that simulate no corner: logic (Icarus runs the sequencer at zero delay, where no corner bears on it), flow (the flow times its own slow and fast corners on one routed layout)
+        note: the project's own commands, whose figures are taken as printed: ac, noise, irr, psrr, wake, loop, model, logic and 2 more
+N/A   goals        no [[goal]] has a bound
+PASS  faults       3 of 3 items passed, 280 s
+SIGNOFF PASS budiq: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The drawn core's run, without --release, printed SIGNOFF PASS (lock, parasitic extraction, LVS,
+DRC, 3 of 3 spec items and its layout fault; not applicable: LEF, rebuilt
+views, goals). "on the schematic" in the notes refers to budiq_lna and
+budiq_bias; budiq_qgen is its extracted layout in every macro bench.
+
 ## 5 Records
 
 Runs too long for CI are make targets whose results, failures included, are
@@ -116,7 +156,11 @@ committed in doc/records/: `make records-crossed` runs the shortest bench of
 each block at the crossings of the corner ranges (slow and cold with fast
 passives, fast and hot at 1.08 V with either passives, fast and cold at 1.32 V
 with slow passives), and `make records-level` records image rejection against
-input level. The design's failures, with their causes and fixes, are in
+input level. `make records-model` runs the model bench at the four corners and
+records, from the real-number model, image rejection against VC over the whole
+range for each subband (doc/records/model_vc.rst) and against input level
+beside the transistor figures of the level record (doc/records/model_level.rst).
+The design's failures, with their causes and fixes, are in
 doc/design_notes.rst, and the review's findings with their covering tests in
 doc/design_review.rst.
 
@@ -139,9 +183,8 @@ and every test, including the whole sign-off of every configuration, with
 
 which is what CI runs (.ci/run). `make flow` routes the sequencer with the
 kit's OpenROAD flow, and `make datasheet` regenerates the datasheet's plots and
-tables (doc/datasheet.rst) from a sign-off run. Its plot of image rejection
-against VC, model against transistors, is not made yet and is listed in
-signoff/pending.
+tables (doc/datasheet.rst) from a sign-off run; it stops, naming what is
+missing, when a figure or a bench output that it needs is not in the run.
 
 ## 7 Tools
 
@@ -151,5 +194,7 @@ SG13G2 PDK under $PDK_ROOT, KLayout 0.30 with the kit's PCells, Magic 8.3 for
 the branch resistance, Python 3 with NumPy, matplotlib and pytest, and
 `signoff`, the sign-off command installed on the machine.
 `signoff run signoff/budiq.toml` judges every row of the specification. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. Rows and parts
-not met or not yet built are listed with their reasons in signoff/pending.
+last line is the verdict, and only SIGNOFF PASS is signed off. A row or part
+not met or not yet built is listed with its reason in signoff/pending, which
+CI prints; the list is empty now. The two stretch rows gate nothing and are
+printed as missed in every run.
