@@ -1375,3 +1375,50 @@ flat part of C(VC).
      - 34.79 dB (sample 8)
      - 43.81 dB
      - 0.27 to 0.35 V
+
+2.11 Stretch rows
+-----------------
+
+Both stretch rows are missed in the release run, and neither gates. What
+sets each was found with one run at its corner, listed below; no design
+change was tried for either.
+
+IIP3 (at least -10 dBm at typical, -14.73 dBm). The iip3 bench's deck at
+typical (extracted core, schematic LNA and bias, trimmed VC 0.45 V, two tones
+of -35 dBm) was run once more with the LNA's gates, its drains and the drive
+followers' outputs recorded as well, and the intercept was computed at each
+node, referred to the input, by the same post-processing as the bench's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Input-referred IIP3 (dBm)
+   * - LNA gates (gate_p - gate_n)
+     - -6.2
+   * - LNA drains (dp - dn)
+     - -12.2
+   * - Drive followers' outputs (la - d_n)
+     - -11.7
+   * - I output (i_p - i_n), the row's figure
+     - -14.7
+
+The LNA, with about 24 dB of voltage gain from the EMF to its drains, sets
+most of the third-order product, and the loop and the output followers take
+the figure down by another 2.5 dB. The LNA's gain ahead of the taps is what
+the gain and noise rows need (design review, R4 and R5), so the stretch row
+was not traded against them.
+
+Power-down current (at most 1 uA at fast_cold and 85 C, 8.32 uA). The standby
+deck at that corner (vdd 1.32 V, pd high, clock stopped) was solved at its
+operating point with a 0 V source in the supply of each block, on the
+extracted core, and once more with the generator's schematic to read its
+devices. The supply current divides as follows: the generator 6.12 uA, the
+bias 1.24 uA, the LNA's load inductors 0.66 uA and the sequencer 0.31 uA. In
+the generator, the two drive followers' tails (200 um at L = 0.5 um each)
+carry 2.99 uA each: the followers' gates reach vdd through the LNA's load
+inductors, so the followers stay on and hold the tails' drains at 1.06 V with
+their gates at vss. Meeting 1 uA would need that leakage cut by more than
+ten times and the bias's own 1.24 uA as well, for example with a switch that
+opens the followers' drains in power-down, which costs headroom in the RF
+path at 1.08 V.
