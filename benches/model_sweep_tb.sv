@@ -18,16 +18,7 @@ module model_sweep_tb;
   real  freq    = 5.2e9;
   real  gain_i_db, gain_q_db, phase_deg, irr_db;
 
-  budiq_model #(.PARAMS(`MODEL_PARAMS)) dut (
-    .bias_en   (bias_en),
-    .pre       (pre),
-    .vc        (vc),
-    .freq      (freq),
-    .gain_i_db (gain_i_db),
-    .gain_q_db (gain_q_db),
-    .phase_deg (phase_deg),
-    .irr_db    (irr_db)
-  );
+  budiq_model #(.PARAMS(`MODEL_PARAMS)) dut (.*);
 
   // Wake with precharge, settle, then one line a point:
   // "point VC FREQUENCY GAIN_I GAIN_Q PHASE IRR". Precharge closes for 40 ns

@@ -30,25 +30,9 @@ module model_wake_tb;
   real  freq  = 5.2e9;
   real  gain_i_db, gain_q_db, phase_deg, irr_db;
 
-  budiq_seq seq (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .pd      (pd),
-    .bias_en (bias_en),
-    .pre     (pre),
-    .ready   (ready)
-  );
+  budiq_seq seq (.*);
 
-  budiq_model #(.PARAMS(`MODEL_PARAMS)) dut (
-    .bias_en   (bias_en),
-    .pre       (pre),
-    .vc        (vc),
-    .freq      (freq),
-    .gain_i_db (gain_i_db),
-    .gain_q_db (gain_q_db),
-    .phase_deg (phase_deg),
-    .irr_db    (irr_db)
-  );
+  budiq_model #(.PARAMS(`MODEL_PARAMS)) dut (.*);
 
   real record_i [SAMPLES];
   real record_q [SAMPLES];

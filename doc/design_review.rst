@@ -348,6 +348,8 @@ the following table.
      - tests/test_model_params.py (ready 245 ns after the release); the
        model bench at every corner (its settle_ns). The logic bench runs
        the RTL and the gate netlist around the model (row sequencer_bench).
+       The startup deck drives en and pre itself, and tests/test_decks.py
+       holds its precharge window and well readings to the RTL's counts.
    * - M4
      - The model's wake-up block deck (benches/model_settle.sp) stopped at
        slow_hot on the varactor well's junction diode, which the loop's

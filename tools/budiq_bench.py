@@ -89,10 +89,21 @@ def split_deck(text, folder):
     return circuit, control
 
 
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+
+
 def standard_cells():
     if "PDK_ROOT" not in os.environ:
         raise RunFailed("PDK_ROOT is not set, so the kit's standard cells cannot be found")
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return Path(os.environ["PDK_ROOT"]) / STDCELL / "spice/sg13g2_stdcell.spice"
+
+
+def standard_cell_models():
+    """The kit's Verilog models of its standard cells for Icarus: (UDPs, cells)."""
+    if "PDK_ROOT" not in os.environ:
+        raise RunFailed("PDK_ROOT is not set, so the kit's standard cell models cannot be found")
+    folder = Path(os.environ["PDK_ROOT"]) / STDCELL / "verilog"
+    return folder / "sg13g2_udp.v", folder / "sg13g2_stdcell.v"
 
 
 def circuit(bench, lines, title="BUDIQ command bench"):

@@ -16,6 +16,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import budiq_bench as bench_tools
+
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "budiq_seq.sv"
 GATES = ROOT / "build" / "synth" / "budiq_seq.v"
@@ -23,7 +28,6 @@ MODEL = ROOT / "rtl" / "budiq_model.sv"
 PARAMS = ROOT / "tests" / "cases" / "budiq_model_typical.params"
 BENCH = ROOT / "rtl" / "tb" / "budiq_seq_tb.sv"
 RESET = ROOT / "rtl" / "tb" / "budiq_seq_reset_tb.sv"
-CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 
 class BadOutput(ValueError):
@@ -92,14 +96,14 @@ def prerequisites():
 
     if not os.environ.get("PDK_ROOT"):
         raise RunFailed("PDK_ROOT is not set")
-    cells = Path(os.environ["PDK_ROOT"]) / CELLS
-    files = [RTL, GATES, MODEL, PARAMS, BENCH, RESET, cells / "sg13g2_udp.v", cells / "sg13g2_stdcell.v"]
+    udp, cells = bench_tools.standard_cell_models()
+    files = [RTL, GATES, MODEL, PARAMS, BENCH, RESET, udp, cells]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise RunFailed(f"missing {', '.join(missing)}")
     if GATES.stat().st_mtime < RTL.stat().st_mtime:
         raise RunFailed(f"{GATES} is older than {RTL}; run make")
-    return cells / "sg13g2_udp.v", cells / "sg13g2_stdcell.v"
+    return udp, cells
 
 
 def simulate(work, name, top, sources, defines=()):

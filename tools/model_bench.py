@@ -40,7 +40,6 @@ TABLE_SWEEP = (7, 5.10e9, 5.40e9)
 VC_STEP = 0.025
 TEST_CURRENT = 1e-3
 IRR_VC_TABLE = "model_irr_vc.txt"
-CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 LOOP_NODES = ("la", "lb", "y", "z", "dn")
 BRANCH_NODES = ("lb", "y", "g", "w", "z", "dn")
 PROBE = {"la": "v(xdut.la)", "lb": "v(xdut.lb)", "y": "v(xdut.xqgen.y)", "g": "v(xdut.xqgen.g)",
@@ -330,9 +329,8 @@ def run_model(bench, params, vc):
     """The model in Icarus through benches/model_wake_tb.sv, driven by the
     sequencer RTL with the kit's clock gate model; its printed figures."""
     binary = bench.folder / "model_wake.vvp"
-    cells = Path(os.environ.get("PDK_ROOT", "")) / CELLS
     sources = [bench_tools.ROOT / "rtl" / "budiq_seq.sv", bench_tools.ROOT / "rtl" / "budiq_model.sv",
-               BENCHES / "model_wake_tb.sv", cells / "sg13g2_udp.v", cells / "sg13g2_stdcell.v"]
+               BENCHES / "model_wake_tb.sv", *bench_tools.standard_cell_models()]
     missing = [str(path) for path in sources if not path.is_file()]
     if missing:
         raise bench_tools.RunFailed(f"missing {', '.join(missing)}")

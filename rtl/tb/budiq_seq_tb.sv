@@ -39,25 +39,9 @@ module budiq_seq_tb;
   real  freq = FREQUENCY;
   real  gain_i_db, gain_q_db, phase_deg, irr_db;
 
-  budiq_seq dut (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .pd      (pd),
-    .bias_en (bias_en),
-    .pre     (pre),
-    .ready   (ready)
-  );
+  budiq_seq dut (.*);
 
-  budiq_model #(.PARAMS(`MODEL_PARAMS)) model (
-    .bias_en   (bias_en),
-    .pre       (pre),
-    .vc        (vc),
-    .freq      (freq),
-    .gain_i_db (gain_i_db),
-    .gain_q_db (gain_q_db),
-    .phase_deg (phase_deg),
-    .irr_db    (irr_db)
-  );
+  budiq_model #(.PARAMS(`MODEL_PARAMS)) model (.*);
 
   wire gated_clk = dut.clock_gate.GCLK;
 

@@ -16,19 +16,10 @@ module model_probe_tb;
   real  freq    = 5.2e9;
   real  gain_i_db, gain_q_db, phase_deg, irr_db;
 
-  budiq_model #(.PARAMS(`MODEL_PARAMS)) dut (
-    .bias_en   (bias_en),
-    .pre       (pre),
-    .vc        (vc),
-    .freq      (freq),
-    .gain_i_db (gain_i_db),
-    .gain_q_db (gain_q_db),
-    .phase_deg (phase_deg),
-    .irr_db    (irr_db)
-  );
+  budiq_model #(.PARAMS(`MODEL_PARAMS)) dut (.*);
 
   // +wake=1 raises bias_en at 10 ns, and +pre=1 adds precharge from 70 to
-  // 150 ns, as the sequencer counts
+  // 150 ns, as benches/model_settle.sp does
   initial begin
     int wake, with_pre;
     if (!$value$plusargs("wake=%d", wake)) wake = 1;
