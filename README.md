@@ -72,8 +72,13 @@ spec/table.md. budiq_qgen is simulated as its extracted layout in every bench
 of the macro, and the LNA and bias as schematics, so signoff's own status words
 ("on the schematic") are left out and the source is given per row. The two
 stretch rows gate nothing and stay printed as missed. Later commits change
-only documents, the datasheet's generated files and the headings of the
-model's records.
+documents, the datasheet's generated files, the headings of the model's
+records, and testbench and tool structure (the model and sequencer connected
+by name in the testbenches, one lookup of the kit's Verilog cell models, and a
+test that holds the startup deck's precharge window to the sequencer's
+counts), but no circuit, deck or limit. `.ci/run` on a clean clone of
+9841e8b with an empty HOME (1907 s) gave SIGNOFF PASS for both
+configurations and the same two tables.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
