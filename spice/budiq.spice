@@ -28,12 +28,18 @@ xld_p  vdd    dp      ind_q10  l=4.0n
 xld_n  vdd    dn      ind_q10  l=4.0n
 xl     la     lb      ind_q10  l=3.06n
 
-* Supply decoupling, 20 pF. Less leaves the supply's own impedance in the
-* loop's balance at 5.2 GHz.
-xdec1  vdd  vss  cap_cmim  w=57.7u  l=57.7u
-xdec2  vdd  vss  cap_cmim  w=57.7u  l=57.7u
-xdec3  vdd  vss  cap_cmim  w=57.7u  l=57.7u
-xdec4  vdd  vss  cap_cmim  w=57.7u  l=57.7u
+* Supply decoupling, 20 pF behind 1.5 ohm. Less leaves the supply's own
+* impedance in the loop's balance at 5.2 GHz. Without the loss the decoupling
+* resonates with a low-loss on-chip grid (0.2 ohm, 20 to 200 pH) in or near
+* the band, and the phase error that this leaves cannot be trimmed.
+xdec1  dec1  vss   cap_cmim  w=57.7u  l=57.7u
+xdec2  dec2  vss   cap_cmim  w=57.7u  l=57.7u
+xdec3  dec3  vss   cap_cmim  w=57.7u  l=57.7u
+xdec4  dec4  vss   cap_cmim  w=57.7u  l=57.7u
+xrdec1 vdd   dec1  vss  rppd  w=40u  l=0.65u              $ 6 ohm, a quarter of the damping
+xrdec2 vdd   dec2  vss  rppd  w=40u  l=0.65u              $ 6 ohm, a quarter of the damping
+xrdec3 vdd   dec3  vss  rppd  w=40u  l=0.65u              $ 6 ohm, a quarter of the damping
+xrdec4 vdd   dec4  vss  rppd  w=40u  l=0.65u              $ 6 ohm, a quarter of the damping
 
 * Wires between the blocks
 xwdp   dp  vss  cparasitic  c=15f
