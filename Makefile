@@ -3,6 +3,14 @@
 # ==============================================================================
 
 PYTHON   ?= python3
+
+# Every target but clean and datasheet needs the kit
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(filter-out clean datasheet,$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is not set, so the kit's cells, Liberty and KLayout setup cannot be found)
+endif
+endif
+
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

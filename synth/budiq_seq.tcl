@@ -4,6 +4,9 @@
 
 yosys -import
 
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    error "PDK_ROOT is not set, so the kit's Liberty cannot be found"
+}
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set out     build/synth
 

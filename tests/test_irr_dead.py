@@ -9,21 +9,25 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import budiq_bench as bench_tools
 
 
 def test_bias_held_off_gives_no_irr(tmp_path):
+    models = bench_tools.kit_path("libs.tech/ngspice", "ngspice models")
+
     # The typical corner, loaded the way signoff loads it for a command bench
     header = tmp_path / "header.spice"
     header.write_text("\n".join([
-        f".lib {MODELS}/models/cornerMOSlv.lib mos_tt",
-        f".lib {MODELS}/models/cornerRES.lib res_typ",
-        f".lib {MODELS}/models/cornerCAP.lib cap_typ",
-        f".lib {MODELS}/models/cornerDIO.lib dio_tt",
+        f".lib {models}/models/cornerMOSlv.lib mos_tt",
+        f".lib {models}/models/cornerRES.lib res_typ",
+        f".lib {models}/models/cornerCAP.lib cap_typ",
+        f".lib {models}/models/cornerDIO.lib dio_tt",
         ".temp 27", ".param vdd=1.2", ""]))
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in ("budiq_lna", "budiq_qgen", "budiq_bias")))
-    osdi = sorted((MODELS / "osdi").glob("*.osdi"))
+    osdi = sorted((models / "osdi").glob("*.osdi"))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
 
     environment = os.environ | {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),

@@ -18,7 +18,11 @@ from pathlib import Path
 
 import numpy as np
 
-MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import budiq_bench as bench_tools
+
+MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 NWELL, ACTIV, POLY = (31, 0), (1, 0), (5, 0)
 RESISTORS = ("rppd", "rhigh", "rsil")
 
@@ -74,12 +78,15 @@ def flatten(gds, cell, target):
 
 def extract(gds, cell, folder):
     """Flatten the layout and run Magic's resistance extraction; returns its netlist's path and the flat layout."""
+    try:
+        rcfile = bench_tools.kit_path(MAGICRC, "Magic setup")
+    except bench_tools.RunFailed as error:
+        raise BadInput(str(error)) from None
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     layout, top = flatten(gds, cell, folder / "flat.gds")
     (folder / "flat_r.spice").unlink(missing_ok=True)
     (folder / "rx.tcl").write_text(MAGIC_SCRIPT)
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MAGICRC
     try:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "rx.tcl"], cwd=folder,
                               capture_output=True, text=True, timeout=900)

@@ -89,20 +89,24 @@ def split_deck(text, folder):
     return circuit, control
 
 
-STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+KIT = "ihp-sg13g2"
+STDCELL = "libs.ref/sg13g2_stdcell"
+
+
+def kit_path(part, what):
+    """A path inside the kit, which only PDK_ROOT locates."""
+    if not os.environ.get("PDK_ROOT"):
+        raise RunFailed(f"PDK_ROOT is not set, so the kit's {what} cannot be found")
+    return Path(os.environ["PDK_ROOT"]) / KIT / part
 
 
 def standard_cells():
-    if "PDK_ROOT" not in os.environ:
-        raise RunFailed("PDK_ROOT is not set, so the kit's standard cells cannot be found")
-    return Path(os.environ["PDK_ROOT"]) / STDCELL / "spice/sg13g2_stdcell.spice"
+    return kit_path(f"{STDCELL}/spice/sg13g2_stdcell.spice", "standard cells")
 
 
 def standard_cell_models():
     """The kit's Verilog models of its standard cells for Icarus: (UDPs, cells)."""
-    if "PDK_ROOT" not in os.environ:
-        raise RunFailed("PDK_ROOT is not set, so the kit's standard cell models cannot be found")
-    folder = Path(os.environ["PDK_ROOT"]) / STDCELL / "verilog"
+    folder = kit_path(f"{STDCELL}/verilog", "standard cell models")
     return folder / "sg13g2_udp.v", folder / "sg13g2_stdcell.v"
 
 

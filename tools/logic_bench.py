@@ -94,8 +94,6 @@ def prerequisites():
     if found is None or int(found.group(1)) < 13:
         raise RunFailed(f"Icarus Verilog 13 or later is needed, found {version.splitlines()[:1]}")
 
-    if not os.environ.get("PDK_ROOT"):
-        raise RunFailed("PDK_ROOT is not set")
     udp, cells = bench_tools.standard_cell_models()
     files = [RTL, GATES, MODEL, PARAMS, BENCH, RESET, udp, cells]
     missing = [str(path) for path in files if not path.is_file()]
@@ -154,7 +152,7 @@ def main(argv):
             print(f"{netlist}: reset test left {unknown} outputs unknown over "
                   f"{counts(text, ('cases',))['cases']} input combinations")
             unknowns += unknown
-    except (RunFailed, BadOutput, OSError) as error:
+    except (RunFailed, bench_tools.RunFailed, BadOutput, OSError) as error:
         raise SystemExit(f"logic_bench: {error}")
 
     print(f"failures = {failures}")

@@ -12,6 +12,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import budiq_bench as bench_tools
+
 PIN = "loop_pin"
 VOLTAGE = "vloop"
 CURRENT = "iloop"
@@ -244,12 +248,13 @@ def run_ngspice(workdir, deck):
     # One thread, and the kit's compact models when no setup is present
     init = os.path.join(workdir, ".spiceinit")
     if not os.path.exists(init):
-        osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                            os.environ.get("PDK", "ihp-sg13g2"), "libs.tech/ngspice/osdi")
-        models = sorted(os.listdir(osdi)) if os.path.isdir(osdi) else []
+        osdi = bench_tools.kit_path("libs.tech/ngspice/osdi", "compact models (OSDI)")
+        models = sorted(osdi.glob("*.osdi"))
+        if not models:
+            raise LoopError(f"{osdi} holds no compact model (*.osdi)")
         with open(init, "w") as handle:
             handle.write("set num_threads=1\nset ng_nomodcheck\n")
-            handle.writelines(f"osdi {os.path.join(osdi, m)}\n" for m in models if m.endswith(".osdi"))
+            handle.writelines(f"osdi {model}\n" for model in models)
 
     run = subprocess.run(["ngspice", "-b", "loop_run.sp"], cwd=workdir, capture_output=True, text=True)
     with open(os.path.join(workdir, "loop_run.log"), "w") as handle:
@@ -304,7 +309,7 @@ def main(argv=None):
                     margins.append(margin)
                     print(f"{instance} {device}: {margin:.1f} degrees at {crossing / 1e6:.4g} MHz, "
                           f"{20 * np.log10(abs(gain[0])):.1f} dB at {frequency[0]:.3g} Hz")
-    except (OSError, LoopError, StopIteration) as error:
+    except (OSError, LoopError, StopIteration, bench_tools.RunFailed) as error:
         print(f"loop_gain: {error}", file=sys.stderr)
         return 1
 
