@@ -69,7 +69,7 @@ let trim_f2 = 5.25e9
 .include trim.inc
 echo "vc = $&const.trim_vc"
 
-* Transient from the power-down state, to 40 ns after ready
+* Transient from the power-down state, to 45 ns after ready
 save v(i_p) v(i_n) v(q_p) v(q_n) v(rf_p) v(rf_n) v(ready) v(pd) v(sup) i(vsup)
 tran 12p 320n 0 12p
 let supply_power = -v(sup) * i(vsup)
