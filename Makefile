@@ -17,7 +17,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH    ?= ac
 CORNER   ?= typical
 
-.PHONY: all test unit signoff bench flow layout-png records records-crossed records-level records-model model-params clean
+.PHONY: all test unit signoff bench flow layout-png records records-crossed records-level records-model records-grid model-params clean
 
 all: build/synth/budiq_seq.spice build/synth/budiq_seq.v build/layout/budiq_qgen.gds
 
@@ -85,7 +85,7 @@ datasheet:
 CROSSED := slow_cold_fast_passives,fast_hot_low_supply,fast_hot_low_supply_fast_passives,fast_cold_slow_passives
 LEVELS  := 4.47m,7.95m,14.1m,25.1m,44.7m
 
-records: records-crossed records-level records-model
+records: records-crossed records-level records-model records-grid
 
 records-crossed: all
 	mkdir -p build/records doc/records
@@ -98,6 +98,13 @@ records-level: all
 	-signoff sim records/records.toml level --corner typical,slow_hot,slow_cold --at level=$(LEVELS) -j 4 --schematic \
 	    --out build/records/level > build/records/level.txt 2>&1
 	$(PYTHON) tools/records_table.py "Input level" "make records-level" < build/records/level.txt > doc/records/level.rst
+
+# The supply-grid bench over 20 mismatch samples at fast_cold, its worst corner
+records-grid: all
+	mkdir -p build/records doc/records
+	-signoff sim records/records.toml grid --corner fast_cold -j 4 \
+	    --out build/records/grid > build/records/grid.txt 2>&1
+	$(PYTHON) tools/records_table.py "Supply grid over mismatch" "make records-grid" < build/records/grid.txt > doc/records/grid.rst
 
 # The model's records read its parameter files at every corner. model_level.rst
 # also reads doc/records/level.rst, so records-level runs first when both are made.

@@ -401,6 +401,19 @@ corner or the extracted core is named.
      - The sequencer RTL itself, with the kit's clock gate model, drives
        the model in that testbench, and the bench prints ready's time
        (model_ready_ns), with a test.
+   * - Trimmed image rejection fell to 28.1 dB at fast_cold and 31.3 dB at
+       typical with the supply fed through 0.2 ohm and 50 pH (grid bench,
+       extracted core, nominal sample).
+     - The 20 pF of decoupling across the macro's supply resonates with
+       50 pH near 4.9 GHz, and vdd then sees several ohms in the band. The
+       RF current that the macro draws puts a signal on vdd that reaches
+       I and Q (the gain at typical moved from 10.3 to 11.8 dB between the
+       feeds), and the error it leaves is in phase, so the trim cannot
+       remove it. With the fixture's 1 ohm and 0.5 nH the decoupling alone
+       sets vdd's impedance.
+     - An rppd of 6 ohm in series with each of the four 5 pF cap_cmim,
+       1.5 ohm in all, damps the resonance for every grid inductance from
+       20 to 200 pH: 40.0 to 42.6 dB over the four corners (section 2.12).
 
 2 Records
 =========
@@ -1379,35 +1392,121 @@ flat part of C(VC).
 2.11 Stretch rows
 -----------------
 
-Both stretch rows are missed in the release run, and neither gates. What
-sets each was found with one run at its corner, listed below; no design
-change was tried for either.
+Both stretch rows are missed, and neither gates. IIP3 was worked in three
+recorded attempts after the decoupling was damped (section 2.12). Every run
+below is one run of a bench at its corner on a copy of the tree, with the
+generator's core extracted and the LNA and bias as schematics, and none of
+the copies is part of the project.
 
-IIP3 (at least -10 dBm at typical, -14.73 dBm). The iip3 bench's deck at
-typical (extracted core, schematic LNA and bias, trimmed VC 0.45 V, two tones
-of -35 dBm) was run once more with the LNA's gates, its drains and the drive
-followers' outputs recorded as well, and the intercept was computed at each
-node, referred to the input, by the same post-processing as the bench's.
+IIP3 (at least -10 dBm at typical). The iip3 deck at typical (VC 0.45 V, two
+tones of -35 dBm) was run once more with its nodes recorded, and the
+intercept was computed at each node, referred to the input, with
+tools/iip3_post.py. The results are listed in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Node
      - Input-referred IIP3 (dBm)
-   * - LNA gates (gate_p - gate_n)
-     - -6.2
+   * - RF pins (rf_p - rf_n)
+     - -2.4
    * - LNA drains (dp - dn)
-     - -12.2
+     - -12.3
    * - Drive followers' outputs (la - d_n)
-     - -11.7
+     - -11.9
+   * - I tap (lb - y)
+     - -13.6
+   * - Q tap (y - z)
+     - -12.4
+   * - I followers' gates (fg_ip - fg_in)
+     - -13.7
    * - I output (i_p - i_n), the row's figure
-     - -14.7
+     - -15.0
+   * - Q output (q_p - q_n)
+     - -13.1
 
-The LNA, with about 24 dB of voltage gain from the EMF to its drains, sets
-most of the third-order product, and the loop and the output followers take
-the figure down by another 2.5 dB. The LNA's gain ahead of the taps is what
-the gain and noise rows need (design review, R4 and R5), so the stretch row
-was not traded against them.
+The LNA's drains and everything after them distort in proportion to the
+swing that they carry. With the varactor replaced by a linear 150 fF
+capacitor the intercept at I was -16.1 dBm, so the varactor's C-V curve is
+not what limits it. The three attempts are listed in the following table
+(ac, noise and iip3 benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain to I, typical (dB)
+     - Gain to I, slow_hot (dB)
+     - NF, typical (dB)
+     - NF, slow_hot (dB)
+     - IIP3, typical (dBm)
+   * - As built, load halves of 6 um (3.2 kohm)
+     - 10.77
+     - 10.57
+     - 3.71
+     - 4.44
+     - -15.0
+   * - 1. LNA load halves of 3 um (about 1.8 kohm)
+     - 8.88
+     - 8.85
+     - 4.37
+     - 5.12
+     - -13.0
+   * - 1. LNA load halves of 1.5 um (about 1.0 kohm)
+     - 6.12
+     - 6.22
+     - 5.65
+     - 6.45
+     - -10.8
+   * - 2. Loop with L beside C, r' about 33 ohm, m = 90
+     - 10.55
+     - not run
+     - not run
+     - not run
+     - not run
+   * - 3. Output followers 1.5 times wider, tails of 200 ohm
+     - 10.95
+     - not run
+     - 3.40
+     - not run
+     - not run
+
+Attempt 1 trades the LNA's gain for the intercept almost decibel for
+decibel. IIP3 plus the gain stays within -4.2 to -4.7 dBm, so -10 dBm leaves
+no more than 6 dB of gain at typical, which is the binding gain rows' limit
+at every corner, and the noise figure at slow_hot then exceeds 6 dB.
+
+Attempt 2 was to free gain in the loop for the LNA to give up. It reorders
+the loop as la, R, Y, Cm2, varactor, Cm1, Z, L, r', d_n, so that Y is a
+virtual ground at resonance and the followers on it draw no current. It was
+simulated on a copy of the extracted core with its nets renamed by hand.
+The wiring of Z and of the varactor's gate, Cm1's bottom plate and the Q-
+follower then load the Z side with about 100 fF, so L and r' carry about
+1.4 times the current of R, and Y
+only becomes a virtual ground with r' cut to about 33 ohm (90 ohm left
+7.7 degrees of phase error). The branch needs 2.25 times the varactor cells
+to reach 1/wC = R, because the shunt current on Y no longer scales Q down.
+The gain was 10.55 dB at 48.2 dB of trimmed image rejection (5.20 GHz
+subband), against 10.60 dB for the present loop on the same copy before the
+decoupling was damped. The present loop itself with r' at 110 ohm gave
+11.4 dB, with the trim on its lower VC rail at 22.0 dB. At the trim, R
+carries 2.7 times the current of r', because L resonates with the shunt on
+Y, so r' costs at most 0.8 dB and not the 4 to 6 dB of an ideal-element
+calculation. No gain is freed, and the reordered loop would add about 50
+RF devices to every bench, so the loop was not changed.
+
+Attempt 3 spends most of the supply power that is left (17.4 mW of 20 mW
+at typical) on the output followers, which lose 6.8 dB from the taps to the
+outputs. Their tails would draw about 1.5 mA more (estimated from the tail
+resistance, not simulated). They gained 0.2 dB, because their larger input
+capacitance takes back what their larger current gives.
+
+IIP3 therefore stays at the design as built, -15.0 dBm at typical after the
+decoupling was damped (the row's figure of the last whole run is in
+section 4 of the README). Reaching -10 dBm with 9 dB of gain needs an
+output-referred intercept about 3 dB above the -4.2 dBm that the chain
+gives, from stages that already swing in proportion to their gain, within
+the supply power that is left.
 
 Power-down current (at most 1 uA at fast_cold and 85 C, 8.32 uA). The standby
 deck at that corner (vdd 1.32 V, pd high, clock stopped) was solved at its
@@ -1422,3 +1521,127 @@ their gates at vss. Meeting 1 uA would need that leakage cut by more than
 ten times and the bias's own 1.24 uA as well, for example with a switch that
 opens the followers' drains in power-down, which costs headroom in the RF
 path at 1.08 V.
+
+2.12 Supply grid
+----------------
+
+The grid bench (tools/grid_bench.py) trims VC for every subband with each
+supply feed in place and prints the worst image rejection over 5.15 to
+5.35 GHz for each feed. The own row supply_grid holds the worst of the four
+feeds to 30 dB at every corner. Each figure below comes from that bench on
+the extracted core with the LNA and bias as schematics, nominal sample.
+
+Before the decoupling was damped the bench gave the figures in the
+following table (``signoff sim signoff/budiq.toml grid --corner
+typical,fast_cold``, on a copy of the tree with the bench added).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 ohm, 0.5 nH (dB)
+     - 0.2 ohm, 20 pH (dB)
+     - 0.2 ohm, 50 pH (dB)
+     - 0.2 ohm, 200 pH (dB)
+   * - typical
+     - 37.53
+     - 45.10
+     - 31.28
+     - 37.23
+   * - fast_cold
+     - 36.46
+     - 49.31
+     - 28.09
+     - 35.74
+
+The damping was chosen from the runs of the following table, each on a copy
+of the tree with an ideal resistor, which gives the worst over the four
+feeds. A damping network added beside the undamped 20 pF was compared with
+the 20 pF itself put behind a resistor, which costs no area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling
+     - typical (dB)
+     - slow_hot (dB)
+     - slow_cold (dB)
+     - fast_cold (dB)
+   * - 20 pF, and 10 pF behind 2 ohm added
+     - 38.76
+     - not run
+     - not run
+     - 38.31
+   * - 20 pF, and 20 pF behind 1 ohm added
+     - 40.14
+     - not run
+     - not run
+     - 39.65
+   * - 20 pF, and 40 pF behind 1 ohm added
+     - 41.41
+     - not run
+     - not run
+     - 41.00
+   * - 20 pF behind 1 ohm
+     - 39.90
+     - 39.37
+     - 41.81
+     - 38.35
+   * - 20 pF behind 1.5 ohm
+     - 42.42
+     - 40.90
+     - 42.03
+     - 40.27
+   * - 20 pF behind 2.2 ohm
+     - 40.31
+     - not run
+     - not run
+     - 38.59
+
+1.5 ohm lies near the characteristic impedance of 50 pH against 20 pF
+(1.6 ohm), and it is made of four rppd of 6 ohm (40 by 0.65 um), one behind
+each cap_cmim. With them the bench gives the figures in the following table
+(``signoff sim signoff/budiq.toml grid --corner
+typical,slow_hot,slow_cold,fast_cold -j 4`` on commit 62e1a10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 ohm, 0.5 nH (dB)
+     - 0.2 ohm, 20 pH (dB)
+     - 0.2 ohm, 50 pH (dB)
+     - 0.2 ohm, 200 pH (dB)
+     - Gain to I or Q, least over the feeds (dB)
+   * - typical
+     - 43.50
+     - 44.64
+     - 42.39
+     - 45.12
+     - 10.31
+   * - slow_hot
+     - 46.16
+     - 46.03
+     - 40.97
+     - 42.59
+     - 10.16
+   * - slow_cold
+     - 44.28
+     - 44.80
+     - 42.59
+     - 46.05
+     - 10.28
+   * - fast_cold
+     - 42.31
+     - 47.18
+     - 39.97
+     - 43.80
+     - 10.36
+
+Without the damping the gain at typical moved from 10.28 to 11.77 dB between
+the feeds, and with it by 0.5 dB. Over 20 mismatch samples at fast_cold
+(``make records-grid``, doc/records/grid.rst) the worst feed left 34.27 to
+40.98 dB, the least in sample 14 with 0.2 ohm and 50 pH. With 20 and 50 pH
+some samples trimmed the 5.15 GHz subband within two steps of the lower VC
+rail (0.14 V at the least), because the stiff grid asks for more
+capacitance there.

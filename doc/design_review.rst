@@ -368,3 +368,78 @@ the following table.
        trimmed VC. The capacitor branch alone is tabulated over VC.
      - Row model_agreement at the trimmed VC at every corner; the VC is
        written in the parameter file's header.
+
+
+5 Findings on the release
+=========================
+
+The release was read as a designer reads it and simulated at single corners
+in cases that no bench applied: low-loss supply grids, the gain chain, a trim
+held over temperature, pads and bond wires, and unequal mixer loads. The
+findings are listed in the following table. F3 to F5 are open and are not
+fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the supply fed through 0.2 ohm and 50 pH, a low-loss on-chip
+       grid, the macro's 20 pF of decoupling resonated near 4.9 GHz, and
+       image rejection trimmed with that feed in place fell to 28.1 dB at
+       fast_cold and 31.3 dB at typical. The error is in phase, so no trim
+       removes it.
+     - high
+     - The decoupling carries 1.5 ohm in series (an rppd behind each of its
+       four cap_cmim), which damps the grid's resonance. The grid bench
+       gives 40.0 to 42.6 dB over the four corners, where the undamped
+       decoupling gave 28.1 dB at fast_cold (design notes, section 2.12).
+     - Own row supply_grid (grid bench, at least 30 dB at every corner):
+       VC trimmed for every subband with the fixture's feed and with
+       0.2 ohm and 20, 50 and 200 pH in place. ``make records-grid`` runs
+       it over 20 mismatch samples at fast_cold.
+   * - F2
+     - r' of 395 ohm was taken to cost 4 to 6 dB of gain against its
+       first-order value, by an ideal-element calculation, and the LNA's
+       gain that makes it up sets IIP3 at -14.7 dBm.
+     - medium
+     - None to the loop. On the extracted core the present loop with r' at
+       110 ohm gains only 0.8 dB and trims 22 dB. The two followers on Y and
+       L resonate, and R carries about 2.7 times the current of r', so r'
+       costs little gain. The loop with L beside C gave 10.55 dB against
+       10.60 dB. IIP3 was taken as far as three recorded attempts allow
+       and stays missed (design notes, section 2.11).
+     - The gain-chain record (``make records-chain``), the stretch row iip3
+       and the level record to -20 dBm (``make records-level``).
+   * - F3
+     - A VC trimmed at 27 C leaves 28.8 dB at -40 C and 32.6 dB at 85 C at
+       typical.
+     - medium
+     - Open.
+     - Not yet covered.
+   * - F4
+     - With the kit's pad, ESD diodes and a 1 nH bond wire on each RF pin,
+       S11 is -10.5 dB at typical and -10.1 dB at fast_cold.
+     - low
+     - Open.
+     - Not yet covered.
+   * - F5
+     - The I pair loaded 5 % more than Q leaves 35.3 dB against 37.5 dB at
+       typical.
+     - low
+     - Open.
+     - Not yet covered.
+   * - F6
+     - The datasheet named the sign-off run by a folder of the machine that
+       made it, and two tools fell back to a fixed kit path when PDK_ROOT
+       was unset.
+     - low
+     - The datasheet names a run by its command and commit. Every tool
+       stops with a message when PDK_ROOT is unset.
+     - tests/test_datasheet.py (no absolute path in the generated text) and
+       tests/test_kit.py (PDK_ROOT unset).

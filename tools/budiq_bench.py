@@ -287,20 +287,21 @@ def choose(tables, bands, top):
     return found
 
 
-def trim(bench, text, bands, sweep, preamble=()):
+def trim(bench, text, bands, sweep, preamble=(), prefix=""):
     """A coarse scan over the whole VC range, then a fine one around each band's best.
 
     The slope of C against VC changes sign between corners, so the whole range
     is scanned and no bisection is used. The first coarse VC is repeated in
     the fine run and must give the same phasors, which shows that both runs
     simulate one mismatch sample. preamble holds control lines for the start of
-    each run. Returns the choices of choose() and every table by VC.
+    each run, and prefix names its files. Returns the choices of choose()
+    and every table by VC.
     """
     top = bench.vdd - VC_LOW
     coarse = coarse_grid(top)
-    tables = dict(zip(coarse, scan(bench, text, "coarse", coarse, sweep, preamble)))
+    tables = dict(zip(coarse, scan(bench, text, f"{prefix}coarse", coarse, sweep, preamble)))
     fine = fine_grid([vc for vc, _, _ in choose(tables, bands, top)], top, coarse)
-    found = scan(bench, text, "fine", fine + [coarse[0]], sweep, preamble)
+    found = scan(bench, text, f"{prefix}fine", fine + [coarse[0]], sweep, preamble)
     if not same_phasors(found.pop(), tables[coarse[0]]):
         raise RunFailed(f"VC {coarse[0]} gave other phasors in the fine scan, so the sample is not fixed")
     tables.update(zip(fine, found))

@@ -64,7 +64,8 @@ def main(argv):
         bench = bench_tools.setup()
         text = bench_tools.settled(bench, bench_tools.circuit(bench, irr_bench.fixture(False), "BUDIQ supply grid"))
         for name, resistance, inductance in FEEDS:
-            choices, tables = bench_tools.trim(bench, text, bands, irr_bench.SWEEP, feed_lines(resistance, inductance))
+            choices, tables = bench_tools.trim(bench, text, bands, irr_bench.SWEEP, feed_lines(resistance, inductance),
+                                             f"{name}_")
             for start, (vc, worst, _) in zip(irr_bench.SUBBANDS, choices):
                 print(f"vc_{name}_{start / 1e6:.0f} = {vc:.4g}")
             results[name] = min(worst for _, worst, _ in choices)
