@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH    ?= ac
 CORNER   ?= typical
 
-.PHONY: all test unit signoff bench flow layout-png records records-crossed records-level records-model model-params clean
+.PHONY: all test unit signoff bench flow layout-png records records-crossed records-level records-chain records-model model-params clean
 
 all: build/synth/budiq_seq.spice build/synth/budiq_seq.v build/layout/budiq_qgen.gds
 
@@ -74,16 +74,23 @@ datasheet:
 # Records outside CI, failures included
 # ------------------------------------------------------------------------------
 
-CROSSED := slow_cold_fast_passives,fast_hot_low_supply,fast_hot_low_supply_fast_passives,fast_cold_slow_passives
-LEVELS  := 4.47m,7.95m,14.1m,25.1m,44.7m
+CHAIN_CORNERS := typical,slow_hot,slow_cold,fast_cold
+CROSSED       := slow_cold_fast_passives,fast_hot_low_supply,fast_hot_low_supply_fast_passives,fast_cold_slow_passives
+LEVELS        := 4.47m,7.95m,14.1m,25.1m,44.7m
 
-records: records-crossed records-level records-model
+records: records-crossed records-level records-chain records-model
 
 records-crossed: all
 	mkdir -p build/records doc/records
 	-signoff sim records/records.toml ac noise irr startup loop --corner $(CROSSED) --samples 0 -j 4 \
 	    --out build/records/crossed > build/records/crossed.txt 2>&1
 	$(PYTHON) tools/records_table.py "Crossed corners" "make records-crossed" < build/records/crossed.txt > doc/records/crossed.rst
+
+records-chain: all
+	mkdir -p build/records doc/records
+	-signoff sim records/records.toml chain --corner $(CHAIN_CORNERS) -j 2 \
+	    --out build/records/chain > build/records/chain.txt 2>&1
+	$(PYTHON) tools/records_table.py "Gain chain" "make records-chain" < build/records/chain.txt > doc/records/chain.rst
 
 records-level: all
 	mkdir -p build/records doc/records

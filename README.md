@@ -78,7 +78,9 @@ by name in the testbenches, one lookup of the kit's Verilog cell models, and a
 test that holds the startup deck's precharge window to the sequencer's
 counts), but no circuit, deck or limit. `.ci/run` on a clean clone of
 9841e8b with an empty HOME (1907 s) gave SIGNOFF PASS for both
-configurations and the same two tables.
+configurations and the same two tables. The gain chain record that follows
+(benches/chain.sp, run by `make records-chain` only) changes no sign-off
+bench, circuit or limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -160,8 +162,9 @@ Runs too long for CI are make targets whose results, failures included, are
 committed in doc/records/: `make records-crossed` runs the shortest bench of
 each block at the crossings of the corner ranges (slow and cold with fast
 passives, fast and hot at 1.08 V with either passives, fast and cold at 1.32 V
-with slow passives), and `make records-level` records image rejection against
-input level. `make records-model` runs the model bench at the four corners and
+with slow passives), `make records-chain` records the gain of each stage at
+5.2 GHz at the four corners (doc/records/chain.rst), and `make records-level`
+records image rejection against input level. `make records-model` runs the model bench at the four corners and
 records, from the real-number model, image rejection against VC over the whole
 range for each subband (doc/records/model_vc.rst) and against input level
 beside the transistor figures of the level record (doc/records/model_level.rst).
