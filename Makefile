@@ -76,6 +76,7 @@ datasheet:
 
 CHAIN_CORNERS := typical,slow_hot,slow_cold,fast_cold
 CROSSED       := slow_cold_fast_passives,fast_hot_low_supply,fast_hot_low_supply_fast_passives,fast_cold_slow_passives
+LEVEL_CORNERS := typical,slow_hot,slow_cold
 LEVELS        := 4.47m,7.95m,14.1m,25.1m,44.7m
 
 records: records-crossed records-level records-chain records-model
@@ -92,14 +93,21 @@ records-chain: all
 	    --out build/records/chain > build/records/chain.txt 2>&1
 	$(PYTHON) tools/records_table.py "Gain chain" "make records-chain" < build/records/chain.txt > doc/records/chain.rst
 
+# Image rejection comes from the extracted core. The drive tails' current and
+# headroom need device probes, which only the schematic keeps by name.
 records-level: all
 	mkdir -p build/records doc/records
-	-signoff sim records/records.toml level --corner typical,slow_hot,slow_cold --at level=$(LEVELS) -j 4 --schematic \
+	-signoff sim records/records.toml level --corner $(LEVEL_CORNERS) --at level=$(LEVELS) -j 2 \
 	    --out build/records/level > build/records/level.txt 2>&1
 	$(PYTHON) tools/records_table.py "Input level" "make records-level" < build/records/level.txt > doc/records/level.rst
+	-signoff sim records/records.toml level_tail --corner $(LEVEL_CORNERS) --at level=$(LEVELS) -j 2 --schematic \
+	    --out build/records/level_tail > build/records/level_tail.txt 2>&1
+	$(PYTHON) tools/records_table.py "Drive tails against input level" "make records-level" \
+	    < build/records/level_tail.txt > doc/records/level_tail.rst
 
 # The model's records read its parameter files at every corner. model_level.rst
-# also reads doc/records/level.rst, so records-level runs first when both are made.
+# also reads doc/records/level.rst and level_tail.rst, so records-level runs
+# first when both are made.
 records-model: all
 	mkdir -p build/records doc/records
 	-signoff sim signoff/budiq.toml model --corner typical,slow_hot,slow_cold,fast_cold -j 4 \

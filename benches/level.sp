@@ -1,6 +1,6 @@
-BUDIQ level: image rejection and drive current against input level
+BUDIQ level: image rejection against input level
 * ==============================================================================
-* level.sp    Large-input record at the 5.20 GHz subband trim
+* level.sp    Image rejection against input level, 5.20 GHz trim
 * ==============================================================================
 
 .include ../spice/budiq.spice
@@ -28,12 +28,9 @@ let trim_f2 = 5.25e9
 echo "vc = $&const.trim_vc"
 op
 let const.level = v(level_node)
-let tail_vds    = v(xdut.la)
-let tail_vdsat  = @n.xdut.xqgen.xm_tail_p.nsg13_lv_nmos[vdss]
+destroy
 set wr_singlescale
 set wr_vecnames
-wrdata level_op.txt tail_vds tail_vdsat
-destroy
 
 * Settled jQ/I at 5.2 GHz from .ac
 ac lin 1 5.2e9 5.2e9
@@ -43,8 +40,9 @@ let z_im = imag(z_settled)
 wrdata level_ac.txt z_re z_im
 destroy
 
-* Small tone first, then the level under test
-save v(i_p) v(i_n) v(q_p) v(q_n) v(rf_p) v(rf_n) v(xdut.la) @n.xdut.xqgen.xm_drive_p.nsg13_lv_nmos[ids]
+* Small tone first, then the level under test. Only named nets are saved,
+* because the extraction renumbers the core's devices.
+save v(i_p) v(i_n) v(q_p) v(q_n)
 alter @vrfp[sin] = [ 0 1.414m 5.2e9 0 0 0 ]
 alter @vrfn[sin] = [ 0 1.414m 5.2e9 0 0 180 ]
 tran 10p 30n 0 10p
@@ -53,7 +51,7 @@ destroy
 alter @vrfp[sin] = [ 0 $&const.level 5.2e9 0 0 0 ]
 alter @vrfn[sin] = [ 0 $&const.level 5.2e9 0 0 180 ]
 tran 10p 30n 0 10p
-wrdata level_large.txt v(i_p)-v(i_n) v(q_p)-v(q_n) v(xdut.la) @n.xdut.xqgen.xm_drive_p.nsg13_lv_nmos[ids]
+wrdata level_large.txt v(i_p)-v(i_n) v(q_p)-v(q_n)
 .endc
 
 .end

@@ -54,24 +54,36 @@ def test_garbled_points_fail(text):
 
 
 def test_level_rows_and_compression():
-    found = records.level_rows((CASES / "model_level_records.rst").read_text())
-    assert ("typical", pytest.approx(4.47e-3), {"vc": 0.52, "irr_db": 42.9, "drive_dc_ma": 2.5,
-                                                 "drive_peak_ma": 0.5}) in [(c, l, f) for c, l, f in found]
-    steps = records.compressions(found, "typical")
+    levels = records.level_rows((CASES / "model_level_records.rst").read_text())
+    tails = records.level_rows((CASES / "model_level_tail_records.rst").read_text(), "level_tail")
+    assert ("typical", pytest.approx(4.47e-3), {"vc": 0.52, "irr_db": 42.9}) in levels
+    assert ("typical", pytest.approx(4.47e-3), {"vc": 0.5, "drive_dc_ma": 2.5, "drive_peak_ma": 0.5,
+                                                 "tail_ratio": 5.0}) in tails
+    steps = records.compressions(tails, levels, "typical")
     assert [level for level, _, _ in steps] == pytest.approx([4.47e-3, 14.1e-3])
     assert steps[0][1] == 1.0
     assert steps[1][1] == pytest.approx((1.5 / 14.1) / (0.5 / 4.47), rel=1e-9)
     assert steps[1][2] == 34.4
-    assert records.compressions(found, "fast_cold") == []
+    assert records.compressions(tails, levels, "fast_cold") == []
 
 
 def test_garbled_level_row_fails():
-    text = (CASES / "model_level_records.rst").read_text().replace("typical level=14.1m", "typical level=big")
+    level_text = (CASES / "model_level_records.rst").read_text()
+    tail_text = (CASES / "model_level_tail_records.rst").read_text()
     with pytest.raises(BadInput):
-        records.level_rows(text)
-    text = (CASES / "model_level_records.rst").read_text().replace("drive_peak_ma = 1.5", "drive_peak = 1.5")
+        records.level_rows(level_text.replace("typical level=14.1m", "typical level=big"))
+    levels = records.level_rows(level_text)
+    garbled = records.level_rows(tail_text.replace("drive_peak_ma = 1.5", "drive_peak = 1.5"), "level_tail")
     with pytest.raises(BadInput):
-        records.compressions(records.level_rows(text), "typical")
+        records.compressions(garbled, levels, "typical")
+
+
+def test_tail_level_without_image_rejection_fails():
+    # Every tail level needs the image rejection of the same corner and level
+    levels = records.level_rows((CASES / "model_level_records.rst").read_text().replace("irr_db = 34.4", "x = 1"))
+    tails = records.level_rows((CASES / "model_level_tail_records.rst").read_text(), "level_tail")
+    with pytest.raises(BadInput):
+        records.compressions(tails, levels, "typical")
 
 
 def test_dbm_of_the_level():
@@ -109,9 +121,11 @@ def test_records_end_to_end(tmp_path):
     # |Z_C| = R needs 306 fF at 5.20 GHz and 303 fF at 5.25 GHz, which the
     # known case's C(VC) gives at 0.57 and 0.59 V, nearest 0.60 V on the grid
     assert "   * - 5.20 to 5.25\n     - 0.60" in vc_text
-    assert "does\nnot exist" in (docs / "model_level.rst").read_text()
+    assert "doc/records/level.rst, one of the transistors' level records, does not exist" in \
+        (docs / "model_level.rst").read_text()
 
     shutil.copy(CASES / "model_level_records.rst", docs / "level.rst")
+    shutil.copy(CASES / "model_level_tail_records.rst", docs / "level_tail.rst")
     done = subprocess.run(command, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stderr
     level_text = (docs / "model_level.rst").read_text()

@@ -33,11 +33,72 @@ def test_bad_tones_fail(tones):
     assert "iip3_dbm" not in done.stdout
 
 
-def test_level_post_without_records_fails(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "level_post.py"), str(tmp_path)],
+def run_level_post(folder, *options):
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "level_post.py"), *options, str(folder)],
                           capture_output=True, text=True)
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines() if " = " in line}
+    return done, found
+
+
+def write_level_records(folder, q_gain=0.9):
+    """I and Q in quadrature, with Q scaled by q_gain under the large tone only."""
+    f = 5.2e9
+    t = np.arange(0, 30e-9, 1 / (64 * f))
+    i = np.cos(2 * math.pi * f * t)
+    q = np.sin(2 * math.pi * f * t)
+    (folder / "level_ac.txt").write_text("frequency z_re z_im\n5.2e9 1.0 0.0\n")
+    np.savetxt(folder / "level_small.txt", np.column_stack([t, 0.01 * i, 0.01 * q]), header="time i q", comments="")
+    np.savetxt(folder / "level_large.txt", np.column_stack([t, 0.1 * i, 0.1 * q_gain * q]), header="time i q",
+               comments="")
+
+
+def write_tail_records(folder):
+    """A tail at 0.5 V over 0.2 V of saturation, 0.2 V of swing, and 2.5 mA carrying a 1 mA tone."""
+    f = 5.2e9
+    t = np.arange(0, 30e-9, 1 / (64 * f))
+    tone = np.cos(2 * math.pi * f * t)
+    (folder / "level_op.txt").write_text("index tail_vds tail_vdsat\n0 0.5 0.2\n")
+    np.savetxt(folder / "level_tail.txt", np.column_stack([t, 0.5 + 0.2 * tone, 2.5e-3 + 1e-3 * tone]),
+               header="time la drive", comments="")
+
+
+def test_level_post_of_known_records(tmp_path):
+    # jQ/I = 0.9 under the large tone: (1 + 0.9) / (1 - 0.9) is 25.58 dB
+    write_level_records(tmp_path)
+    done, found = run_level_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert found == {"irr_db": pytest.approx(20 * math.log10(19), abs=0.01)}
+
+
+def test_level_post_of_known_tail(tmp_path):
+    write_tail_records(tmp_path)
+    done, found = run_level_post(tmp_path, "--tail")
+    assert done.returncode == 0, done.stderr
+    assert found["drive_dc_ma"] == pytest.approx(2.5, rel=1e-3)
+    assert found["drive_peak_ma"] == pytest.approx(1.0, rel=1e-3)
+    assert found["tail_ratio"] == pytest.approx(2.5, rel=1e-3)
+    assert found["la_min_v"] == pytest.approx(0.3, abs=1e-3)
+    assert found["tail_margin_mv"] == pytest.approx(300, abs=0.1)
+    assert found["tail_margin_peak_mv"] == pytest.approx(100, abs=1)
+
+
+@pytest.mark.parametrize("options", [(), ("--tail",)])
+def test_level_post_without_records_fails(tmp_path, options):
+    done, found = run_level_post(tmp_path, *options)
     assert done.returncode != 0
-    assert "irr_db" not in done.stdout
+    assert not found
+
+
+def test_level_post_of_garbled_records_fails(tmp_path):
+    write_level_records(tmp_path)
+    write_tail_records(tmp_path)
+    with open(tmp_path / "level_large.txt", "a") as handle:
+        handle.write("3.1e-08 0.1 nan?\n")
+    (tmp_path / "level_tail.txt").write_text("time la\n0 0.5\n1e-11 0.5\n")
+    for options in [(), ("--tail",)]:
+        done, found = run_level_post(tmp_path, *options)
+        assert done.returncode != 0
+        assert not found
 
 
 def test_records_table_keeps_every_run_and_note():

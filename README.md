@@ -50,7 +50,8 @@ The macro's ports are listed in the following table.
 
 The largest input is -30 dBm at the RF pins (the receiver maximum input level
 of IEEE 802.11a). There the drive followers carry at least 1.5 times the
-loop's peak current, and image rejection against input level is recorded in
+loop's peak current (doc/records/level_tail.rst, from the schematic), and
+image rejection against input level on the extracted core is recorded in
 doc/records/level.rst.
 
 vc is trimmed once per 50 MHz subband for equal I and Q amplitudes, in steps
@@ -78,9 +79,11 @@ by name in the testbenches, one lookup of the kit's Verilog cell models, and a
 test that holds the startup deck's precharge window to the sequencer's
 counts), but no circuit, deck or limit. `.ci/run` on a clean clone of
 9841e8b with an empty HOME (1907 s) gave SIGNOFF PASS for both
-configurations and the same two tables. The gain chain record that follows
-(benches/chain.sp, run by `make records-chain` only) changes no sign-off
-bench, circuit or limit.
+configurations and the same two tables. The records that follow, the gain
+chain and the level record split between the extracted core and the
+schematic, change the decks and tools of `make records-chain`,
+`make records-level` and `make records-model`, and no sign-off bench,
+circuit or limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -164,13 +167,16 @@ each block at the crossings of the corner ranges (slow and cold with fast
 passives, fast and hot at 1.08 V with either passives, fast and cold at 1.32 V
 with slow passives), `make records-chain` records the gain of each stage at
 5.2 GHz at the four corners (doc/records/chain.rst), and `make records-level`
-records image rejection against input level. `make records-model` runs the model bench at the four corners and
-records, from the real-number model, image rejection against VC over the whole
-range for each subband (doc/records/model_vc.rst) and against input level
-beside the transistor figures of the level record (doc/records/model_level.rst).
-The design's failures, with their causes and fixes, are in
-doc/design_notes.rst, and the review's findings with their covering tests in
-doc/design_review.rst.
+records image rejection against input level on the extracted core
+(doc/records/level.rst). The drive tails' current and headroom need device
+probes, which the extraction renumbers, so the same target records them from
+the schematic (doc/records/level_tail.rst). `make records-model` runs the model
+bench at the four corners and records, from the real-number model, image
+rejection against VC over the whole range for each subband
+(doc/records/model_vc.rst) and against input level beside the transistor
+figures of the level records (doc/records/model_level.rst). The design's
+failures, with their causes and fixes, are in doc/design_notes.rst, and the
+review's findings with their covering tests in doc/design_review.rst.
 
 ## 6 Use
 
