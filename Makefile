@@ -16,6 +16,7 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH    ?= ac
 CORNER   ?= typical
+JOBS     ?= 4
 
 .PHONY: all test unit signoff bench flow layout-png records records-crossed records-level records-chain records-grid records-model model-params clean
 
@@ -91,13 +92,13 @@ records: records-crossed records-level records-chain records-grid records-model
 
 records-crossed: all
 	mkdir -p build/records doc/records
-	-signoff sim records/records.toml ac noise irr startup loop --corner $(CROSSED) --samples 0 -j 4 \
+	-signoff sim records/records.toml ac noise irr startup loop --corner $(CROSSED) --samples 0 -j $(JOBS) \
 	    --out build/records/crossed > build/records/crossed.txt 2>&1
 	$(PYTHON) tools/records_table.py "Crossed corners" "make records-crossed" < build/records/crossed.txt > doc/records/crossed.rst
 
 records-chain: all
 	mkdir -p build/records doc/records
-	-signoff sim records/records.toml chain --corner $(CHAIN_CORNERS) -j 2 \
+	-signoff sim records/records.toml chain --corner $(CHAIN_CORNERS) -j $(JOBS) \
 	    --out build/records/chain > build/records/chain.txt 2>&1
 	$(PYTHON) tools/records_table.py "Gain chain" "make records-chain" < build/records/chain.txt > doc/records/chain.rst
 
@@ -105,10 +106,10 @@ records-chain: all
 # headroom need device probes, which only the schematic keeps by name.
 records-level: all
 	mkdir -p build/records doc/records
-	-signoff sim records/records.toml level --corner $(LEVEL_CORNERS) --at level=$(LEVELS) -j 2 \
+	-signoff sim records/records.toml level --corner $(LEVEL_CORNERS) --at level=$(LEVELS) -j $(JOBS) \
 	    --out build/records/level > build/records/level.txt 2>&1
 	$(PYTHON) tools/records_table.py "Input level" "make records-level" < build/records/level.txt > doc/records/level.rst
-	-signoff sim records/records.toml level_tail --corner $(LEVEL_CORNERS) --at level=$(LEVELS) -j 2 --schematic \
+	-signoff sim records/records.toml level_tail --corner $(LEVEL_CORNERS) --at level=$(LEVELS) -j $(JOBS) --schematic \
 	    --out build/records/level_tail > build/records/level_tail.txt 2>&1
 	$(PYTHON) tools/records_table.py "Drive tails against input level" "make records-level" \
 	    < build/records/level_tail.txt > doc/records/level_tail.rst
@@ -116,7 +117,7 @@ records-level: all
 # The supply-grid bench over 20 mismatch samples at fast_cold, its worst corner
 records-grid: all
 	mkdir -p build/records doc/records
-	-signoff sim records/records.toml grid --corner fast_cold -j 4 \
+	-signoff sim records/records.toml grid --corner fast_cold -j $(JOBS) \
 	    --out build/records/grid > build/records/grid.txt 2>&1
 	$(PYTHON) tools/records_table.py "Supply grid over mismatch" "make records-grid" < build/records/grid.txt > doc/records/grid.rst
 
@@ -125,7 +126,7 @@ records-grid: all
 # first when both are made.
 records-model: all
 	mkdir -p build/records doc/records
-	-signoff sim signoff/budiq.toml model --corner typical,slow_hot,slow_cold,fast_cold -j 4 \
+	-signoff sim signoff/budiq.toml model --corner typical,slow_hot,slow_cold,fast_cold -j $(JOBS) \
 	    --out build/records/model > build/records/model.txt 2>&1
 	$(PYTHON) tools/model_records.py build/records/model build/records/model.txt doc/records
 

@@ -1645,3 +1645,119 @@ the feeds, and with it by 0.5 dB. Over 20 mismatch samples at fast_cold
 some samples trimmed the 5.15 GHz subband within two steps of the lower VC
 rail (0.14 V at the least), because the stiff grid asks for more
 capacitance there.
+
+2.13 Gain chain
+---------------
+
+The gain of each stage at 5.2 GHz, with VC trimmed for the 5.20 GHz subband,
+is listed in the following table in dB, from ``make records-chain``
+(doc/records/chain.rst, extracted core with the LNA and bias as schematics,
+after the decoupling was damped). Each figure is the ratio of two
+differential voltages: the RF pins to the LNA's drains, the drains to the
+drive followers' outputs, those outputs to the I tap (X to Y) and to the Q
+tap (Y to Z), and the taps to the outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LNA
+     - Drive followers
+     - Loop to I
+     - Loop to Q
+     - Output followers, I
+     - Output followers, Q
+     - Pins to I
+     - Pins to Q
+   * - typical
+     - 28.59
+     - -3.52
+     - -7.57
+     - -7.58
+     - -6.73
+     - -6.69
+     - 10.77
+     - 10.81
+   * - slow_hot
+     - 28.31
+     - -3.60
+     - -7.46
+     - -7.47
+     - -6.67
+     - -6.63
+     - 10.57
+     - 10.60
+   * - slow_cold
+     - 28.61
+     - -3.85
+     - -7.67
+     - -7.72
+     - -6.37
+     - -6.33
+     - 10.71
+     - 10.70
+   * - fast_cold
+     - 29.04
+     - -3.49
+     - -7.73
+     - -7.72
+     - -6.99
+     - -6.94
+     - 10.84
+     - 10.91
+
+The loop loses 7.5 to 7.7 dB from the drive followers' outputs to the taps,
+against 14 dB for R alone in a series loop of R, R_L and r' (505 ohm),
+because L resonates with the shunt capacitance on Y (the two followers'
+inputs and Cm1's plate), so that R carries 2.7 times the current of r'
+(section 2.11). The output
+followers, with their 200 fF coupling capacitors and 300 ohm tails into
+60 fF, lose almost as much, and the drains-to-I figure of -17.7 to -18.2 dB
+is what the LNA's 28 dB makes up.
+
+2.14 Input level
+----------------
+
+Image rejection against input level, with VC trimmed for the 5.20 GHz
+subband, is listed in the following table in dB, from ``make
+records-level`` after the decoupling was damped (doc/records/level.rst,
+extracted core). The ratio of the drive tails' current to the loop's peak
+current at -30 dBm comes from the schematic (doc/records/level_tail.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 dBm
+     - -35 dBm
+     - -30 dBm
+     - -25 dBm
+     - -20 dBm
+     - Tail ratio at -30 dBm
+   * - typical
+     - 49.70
+     - 45.86
+     - 39.68
+     - 32.65
+     - 25.49
+     - 2.25
+   * - slow_hot
+     - 49.57
+     - 50.64
+     - 48.97
+     - 46.18
+     - 35.29
+     - 2.37
+   * - slow_cold
+     - 53.81
+     - 53.38
+     - 48.59
+     - 35.15
+     - 28.46
+     - 1.61
+
+At -20 dBm image rejection is 25.5 dB at typical and 28.5 dB at slow_cold,
+short of 30 dB. The loop's peak current then exceeds the drive tails'
+current (a tail ratio of 0.51 to 0.65), so the drive followers cut off on
+the signal's peaks. The stated maximum input stays -30 dBm, where every
+corner keeps 39.7 dB or more.

@@ -54,6 +54,11 @@ loop's peak current (doc/records/level_tail.rst, from the schematic), and
 image rejection against input level on the extracted core is recorded in
 doc/records/level.rst.
 
+The macro's supply may be fed from any grid between the fixture's 1 ohm and
+0.5 nH and a low-loss on-chip grid of 0.2 ohm with 20 to 200 pH. Its 20 pF of
+decoupling carries 1.5 ohm in series, so that it cannot resonate with such a
+grid in the band, and vc is trimmed on the chip's own grid.
+
 vc is trimmed once per 50 MHz subband for equal I and Q amplitudes, in steps
 of 10 mV. The trimmed value moves by about 0.7 mV/K, so vc must be trimmed
 again after the die temperature has moved by about 30 K. A trim kept from
@@ -162,21 +167,20 @@ budiq_bias; budiq_qgen is its extracted layout in every macro bench.
 ## 5 Records
 
 Runs too long for CI are make targets whose results, failures included, are
-committed in doc/records/: `make records-crossed` runs the shortest bench of
-each block at the crossings of the corner ranges (slow and cold with fast
-passives, fast and hot at 1.08 V with either passives, fast and cold at 1.32 V
-with slow passives), `make records-chain` records the gain of each stage at
-5.2 GHz at the four corners (doc/records/chain.rst), and `make records-level`
-records image rejection against input level on the extracted core
-(doc/records/level.rst). The drive tails' current and headroom need device
-probes, which the extraction renumbers, so the same target records them from
-the schematic (doc/records/level_tail.rst). `make records-model` runs the model
-bench at the four corners and records, from the real-number model, image
-rejection against VC over the whole range for each subband
-(doc/records/model_vc.rst) and against input level beside the transistor
-figures of the level records (doc/records/model_level.rst). The design's
-failures, with their causes and fixes, are in doc/design_notes.rst, and the
-review's findings with their covering tests in doc/design_review.rst.
+committed in doc/records/. They are listed in the following table.
+
+| Target | Record | What it holds |
+|---|---|---|
+| `make records-crossed` | crossed.rst | the shortest bench of each block at the crossings of the corner ranges (slow and cold with fast passives, fast and hot at 1.08 V with either passives, fast and cold at 1.32 V with slow passives) |
+| `make records-chain` | chain.rst | the gain of each stage at 5.2 GHz at the four corners, extracted core |
+| `make records-level` | level.rst, level_tail.rst | image rejection against input level to -20 dBm on the extracted core, and the drive tails' current and headroom from the schematic, whose device names the extraction does not keep |
+| `make records-grid` | grid.rst | the supply-grid bench over 20 mismatch samples at fast_cold |
+| `make records-model` | model_vc.rst, model_level.rst | the real-number model's image rejection against VC for each subband, and against input level beside the transistors' figures |
+
+`make records-model` reads the level records, so `make records-level` runs
+first when both are made. The design's failures, with their causes and
+fixes, are in doc/design_notes.rst, and the review's findings with their
+covering tests in doc/design_review.rst.
 
 ## 6 Use
 
