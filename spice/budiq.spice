@@ -32,14 +32,13 @@ xl     la     lb      ind_q10  l=3.06n
 * impedance in the loop's balance at 5.2 GHz. Without the loss the decoupling
 * resonates with a low-loss on-chip grid (0.2 ohm, 20 to 200 pH) in or near
 * the band, and the phase error that this leaves cannot be trimmed.
-xdec1  dec1  vss   cap_cmim  w=57.7u  l=57.7u
-xdec2  dec2  vss   cap_cmim  w=57.7u  l=57.7u
-xdec3  dec3  vss   cap_cmim  w=57.7u  l=57.7u
-xdec4  dec4  vss   cap_cmim  w=57.7u  l=57.7u
-xrdec1 vdd   dec1  vss  rppd  w=40u  l=0.65u              $ 6 ohm, a quarter of the damping
-xrdec2 vdd   dec2  vss  rppd  w=40u  l=0.65u              $ 6 ohm, a quarter of the damping
-xrdec3 vdd   dec3  vss  rppd  w=40u  l=0.65u              $ 6 ohm, a quarter of the damping
-xrdec4 vdd   dec4  vss  rppd  w=40u  l=0.65u              $ 6 ohm, a quarter of the damping
+* One resistor serves the four capacitors, because four rppd instances here
+* more than doubled the time of every bench's first operating point.
+xdec1  dec   vss   cap_cmim  w=57.7u  l=57.7u
+xdec2  dec   vss   cap_cmim  w=57.7u  l=57.7u
+xdec3  dec   vss   cap_cmim  w=57.7u  l=57.7u
+xdec4  dec   vss   cap_cmim  w=57.7u  l=57.7u
+xrdec  vdd   dec   vss  rppd  w=160u  l=0.65u             $ 1.5 ohm, near sqrt(50 pH / 20 pF)
 
 * Wires between the blocks
 xwdp   dp  vss  cparasitic  c=15f
