@@ -395,8 +395,8 @@ fixed yet.
        fast_cold and 31.3 dB at typical. The error is in phase, so no trim
        removes it.
      - high
-     - The decoupling carries 1.5 ohm in series (an rppd behind each of its
-       four cap_cmim), which damps the grid's resonance. The grid bench
+     - The decoupling carries 1.5 ohm in series (one rppd behind its four
+       cap_cmim), which damps the grid's resonance. The grid bench
        gives 40.0 to 42.6 dB over the four corners, where the undamped
        decoupling gave 28.1 dB at fast_cold (design notes, section 2.12).
      - Own row supply_grid (grid bench, at least 30 dB at every corner):
