@@ -319,6 +319,23 @@ def test_an_input_changed_since_the_run_fails(tree):
         tree.origin()
 
 
+def test_inputs_named_through_other_folders(tree):
+    path = tree.folder / "report.json"
+    report = datasheet.json.loads(path.read_text())
+    report["inputs"] = {"spice/../benches/ac.sp": report["inputs"]["benches/ac.sp"]}
+    path.write_text(datasheet.json.dumps(report))
+    assert datasheet.Run(tree.folder, tree.config).origin() == ("signoff run datasheet.toml --release", "84f8d91")
+    report["inputs"] = {"spice/../benches/ac.sp": "0" * 64}
+    path.write_text(datasheet.json.dumps(report))
+    with pytest.raises(datasheet.NotMade, match="benches/ac.sp is not the file that the run read"):
+        datasheet.Run(tree.folder, tree.config).origin()
+    for outside in ("benches/../../ac.sp", "/opt/ac.sp"):
+        report["inputs"] = {outside: "0" * 64}
+        path.write_text(datasheet.json.dumps(report))
+        with pytest.raises(datasheet.NotMade, match="input outside the project"):
+            datasheet.Run(tree.folder, tree.config).origin()
+
+
 def test_a_run_outside_a_work_tree_fails(config, tmp_path):
     run = run_folder(tmp_path, config)
     (tmp_path / "report.json").write_text('{"name": "datasheet", "release": false, "inputs": {"a": "0"}}')

@@ -383,11 +383,17 @@ def origin(run, written=()):
     except NotMade as error:
         raise NotMade(f"the commit of {shown(run.folder)} is unknown: {error}") from None
     commit = git(top, "rev-parse", "--short=7", "HEAD").strip()
-    if any(Path(name).is_absolute() or ".." in Path(name).parts for name in inputs):
-        raise NotMade(f"{shown(path)} lists an input outside the project")
-    tracked = [name for name in git(top, "--literal-pathspecs", "ls-files", "-z", "--", *inputs).split("\0") if name]
+
+    # signoff names an input as a deck reached it (benches/../spice/budiq.spice)
+    read = {}
+    for name, sha in inputs.items():
+        whole = os.path.normpath(name)
+        if Path(whole).is_absolute() or whole.split(os.sep)[0] == "..":
+            raise NotMade(f"{shown(path)} lists an input outside the project")
+        read[whole] = sha
+    tracked = [name for name in git(top, "--literal-pathspecs", "ls-files", "-z", "--", *read).split("\0") if name]
     for name in tracked:
-        if not (top / name).is_file() or digest(top / name) != inputs[name]:
+        if not (top / name).is_file() or digest(top / name) != read[name]:
             raise NotMade(f"{name} is not the file that the run read ({shown(path)}), so the tree at commit "
                           f"{commit} is not the run's")
 
