@@ -102,11 +102,16 @@ xmnbn   vbn         vbn         vss       vss  sg13_lv_nmos  w=16u    l=0.5u   n
 * its high-impedance reference and cost phase near crossover, so the
 * reference is held by a capacitor several times larger.
 
-* Varactor well
+* Varactor well. The trimmed VC follows the varactor's threshold, which
+* falls with temperature, so vw is made to fall with it (about -0.5 mV/K) and
+* a VC trimmed at 27 C holds from -40 to 85 C. The level device's VGS is
+* multiplied by 1.33, which carries more threshold drift than a diode and a
+* PTAT drop of the same level.
 xmw_src      vw_mid      pgate       vdd       vdd  sg13_lv_pmos  w=60u    l=0.25u  ng=12   $ two units
 xmw_srcc     vw_ref      pcasc       vw_mid    vdd  sg13_lv_pmos  w=60u    l=0.25u  ng=12   $ cascode at unit density
-xrw          vw_ref      vw_level    vss       rppd  w=0.5u  l=2u                           $ sets vw
-xmw_level    vw_level    vw_level    vss       vss  sg13_lv_nmos  w=32u    l=1u     ng=8    $ weak inversion, holds vw up at slow_cold
+xmw_level    vw_ref      vw_tap      vss       vss  sg13_lv_nmos  w=48u    l=1u     ng=12   $ weak inversion
+xrw_top      vw_ref      vw_tap      vss       rppd  w=0.5u  l=20u                          $ with xrw_bottom, VGS times 1.33
+xrw_bottom   vw_tap      vss         vss       rppd  w=0.5u  l=60u                          $ about 10 uA
 xcw_ref      vw_ref      vss         cap_cmim  w=32u  l=32u                                 $ 1.5 pF, several times the sense gate
 xmw_sense    vw_sense    vw_ref      vw        vw   sg13_lv_pmos  w=80u    l=0.5u   ng=16   $ own well, no body effect
 xmw_diode    vw_sense    vw_sense    vss       vss  sg13_lv_nmos  w=8u     l=0.5u   ng=2    $ 100 uA

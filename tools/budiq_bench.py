@@ -89,6 +89,18 @@ def split_deck(text, folder):
     return circuit, control
 
 
+PACKAGE = ROOT / "benches" / "package.inc"
+
+
+def packaged(fixture):
+    """A fixture's text with the macro's RF pins behind the bond wires, pads and
+    ESD diodes of benches/package.inc; rf_p and rf_n become the package pins."""
+    text, count = re.subn(r"(?m)^(xdut\s+\S+\s+\S+\s+)rf_p(\s+)rf_n(?=\s)", r"\1pad_p\2pad_n", fixture)
+    if count != 1:
+        raise RunFailed("the fixture has no single xdut line on rf_p and rf_n")
+    return text + "\n" + PACKAGE.read_text()
+
+
 KIT = "ihp-sg13g2"
 STDCELL = "libs.ref/sg13g2_stdcell"
 
@@ -263,6 +275,15 @@ def band_irr(table, band):
     i = table["i_re"] + 1j * table["i_im"]
     q = table["q_re"] + 1j * table["q_im"]
     return measure.irr_db(i[inside], q[inside])
+
+
+def gain_db(table):
+    """Lesser of the I and Q gains at the scanned frequency nearest 5.2 GHz."""
+    at = int(np.argmin(np.abs(table["frequency"] - 5.2e9)))
+    vin = abs(complex(table["in_re"][at], table["in_im"][at]))
+    i = abs(complex(table["i_re"][at], table["i_im"][at]))
+    q = abs(complex(table["q_re"][at], table["q_im"][at]))
+    return 20 * np.log10(min(i, q) / vin)
 
 
 def band_ratio(table, band):
