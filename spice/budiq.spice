@@ -18,9 +18,11 @@ xlna   vdd vss gate_p gate_n src_p src_n tail dp dn ibias pre  budiq_lna
 xqgen  vdd vss dp dn la lb vc vw i_p i_n q_p q_n vbn vbo pre  budiq_qgen
 xbias  vdd vss en ibias vbn vbo vw  budiq_bias
 
-* Lumped inductors
-xlg_p  rf_p   gate_p  ind_q10  l=3.3n
-xlg_n  rf_n   gate_n  ind_q10  l=3.3n
+* Lumped inductors. Lg sets the match between its centre for the bare pins
+* and for pins behind a 1 nH bond wire, a pad and ESD diodes, whose series
+* reactance it absorbs.
+xlg_p  rf_p   gate_p  ind_q10  l=2.7n
+xlg_n  rf_n   gate_n  ind_q10  l=2.7n
 xls_p  src_p  tail    ind_q10  l=0.5n
 xls_n  src_n  tail    ind_q10  l=0.5n
 xlt    tail   vss     ind_q10  l=5n                  $ tail, 16 ohm and 80 mV of DC drop at 5 mA

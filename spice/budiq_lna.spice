@@ -41,27 +41,27 @@ xc2   gate_n  in_n   cap_cmim    w=36u  l=36u                                   
 * Ten RF cells in parallel per side, because the rfmode=1 card adds about
 * 40 ohm of gate resistance to every instance whatever its finger count.
 * Each is its own instance, so that each draws its own mismatch.
-xm1_0  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm1_1  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm1_2  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm1_3  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm1_4  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm1_5  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm1_6  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm1_7  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm1_8  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm1_9  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
+xm1_0  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm1_1  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm1_2  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm1_3  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm1_4  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm1_5  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm1_6  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm1_7  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm1_8  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm1_9  mid_p  in_p   src_p  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
 
-xm2_0  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm2_1  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm2_2  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm2_3  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm2_4  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm2_5  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm2_6  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm2_7  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm2_8  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
-xm2_9  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 3.3 nH
+xm2_0  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm2_1  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm2_2  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm2_3  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm2_4  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm2_5  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm2_6  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm2_7  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm2_8  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
+xm2_9  mid_n  in_n   src_n  vss  sg13_lv_nmos  w=15u   l=0.13u  ng=5  rfmode=1         $ 1/10 of the side, Cgs sets Lg near 2.7 nH
 
 * ------------------------------------------------------------------------------
 * Cascodes

@@ -12,8 +12,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import budiq_bench
 import budiq_measure
 import grid_bench
+import irr_bench
 
 NAMES = [name for name, _, _ in grid_bench.FEEDS]
 
@@ -29,12 +31,12 @@ def test_feeds_reach_the_low_loss_grids():
 def test_worst_feed_in_either_order(order):
     values = dict(zip(NAMES, (41.0, 38.5, 31.2, 44.0)))
     results = {name: values[name] for name in order}
-    assert grid_bench.worst_feed(results) == ("grid_50p", 31.2)
+    assert irr_bench.worst_case(results, NAMES) == ("grid_50p", 31.2)
 
 
 def test_missing_feed_fails():
     with pytest.raises(budiq_measure.BadInput, match="grid_200p"):
-        grid_bench.worst_feed({"fixture": 40.0, "grid_20p": 41.0, "grid_50p": 42.0})
+        irr_bench.worst_case({"fixture": 40.0, "grid_20p": 41.0, "grid_50p": 42.0}, NAMES)
 
 
 def test_gain_at_the_nearest_scanned_frequency():
@@ -43,9 +45,9 @@ def test_gain_at_the_nearest_scanned_frequency():
              "in_re": np.array([1.0, 0.3, 1.0]), "in_im": np.array([0.0, 0.4, 0.0]),
              "i_re": np.array([9.0, 0.0, 9.0]), "i_im": np.array([0.0, 2.0, 0.0]),
              "q_re": np.array([9.0, 1.5, 9.0]), "q_im": np.array([0.0, 0.0, 0.0])}
-    assert grid_bench.gain_db(table) == pytest.approx(20 * np.log10(1.5 / 0.5), abs=1e-9)
+    assert budiq_bench.gain_db(table) == pytest.approx(20 * np.log10(1.5 / 0.5), abs=1e-9)
     table["q_re"][1] = 3.0
-    assert grid_bench.gain_db(table) == pytest.approx(20 * np.log10(2.0 / 0.5), abs=1e-9)
+    assert budiq_bench.gain_db(table) == pytest.approx(20 * np.log10(2.0 / 0.5), abs=1e-9)
 
 
 def test_outside_signoff_fails(tmp_path):

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import os
 import subprocess
 import sys
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import budiq_bench
+import trimmed_deck
 
 KNOWN = (ROOT / "tests" / "cases" / "trim_known.sp").read_text()
 
@@ -115,3 +117,32 @@ def test_trim_on_the_flat_of_the_curve_counts_as_a_rail(tmp_path):
     found = dict(budiq_bench.figures(done.stdout))
     assert 0.6 < found["trim_vc"] < 1.05
     assert found["trim_on_rail"] == 1
+
+
+def test_package_sits_between_the_pins_and_the_macro():
+    fixture = (ROOT / "benches" / "core_fixture.inc").read_text()
+    text = budiq_bench.packaged(fixture)
+    assert re.search(r"(?m)^xdut\s+vdd 0 pad_p pad_n i_p i_n q_p q_n vc en pre\s+budiq_core", text)
+    assert re.search(r"(?m)^rrfp\s+rf_sp\s+rf_p\s", text)
+    assert re.search(r"(?m)^lbond_p\s+rf_p\s+bond_p\s+1n", text)
+    assert re.search(r"(?m)^xesd_vss_n\s+vdd\s+pad_n\s+0\s+diodevss_2kv", text)
+    for broken in (fixture.replace("xdut   vdd 0 rf_p rf_n", "xdut   vdd 0 rf_n rf_p"),
+                   fixture + "\nxdut   vdd 0 rf_p rf_n i_p i_n q_p q_n vc en pre  budiq_core\n"):
+        with pytest.raises(budiq_bench.RunFailed):
+            budiq_bench.packaged(broken)
+
+
+def test_packaged_deck_reads_the_package_pins(tmp_path):
+    # With --package the deck's fixture include becomes a packaged copy in
+    # the run folder; without it the fixture stays as written.
+    deck = KNOWN.replace("vsup  sup   0     1.2", ".include core_fixture.inc\nvsup  sup   0     1.2")
+    (tmp_path / "core_fixture.inc").write_text("xdut   vdd 0 rf_p rf_n i_p i_n q_p q_n vc en pre  budiq_core\n")
+    bench = budiq_bench.Setup(tmp_path, 1.2, "header", "cells")
+    deck_path = tmp_path / "deck.sp"
+    deck_path.write_text(deck)
+    lines, _ = trimmed_deck.deck_lines(bench, deck_path, True)
+    included = [line for line in lines if "fixture" in line]
+    assert included == [f'.include "{tmp_path / "package_fixture.inc"}"']
+    assert "xdut   vdd 0 pad_p pad_n" in (tmp_path / "package_fixture.inc").read_text()
+    lines, _ = trimmed_deck.deck_lines(bench, deck_path, False)
+    assert [line for line in lines if "fixture" in line] == [f'.include "{(tmp_path / "core_fixture.inc").resolve()}"']
