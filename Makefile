@@ -18,7 +18,7 @@ BENCH    ?= ac
 CORNER   ?= typical
 JOBS     ?= 4
 
-.PHONY: all test unit signoff bench flow layout-png records records-crossed records-level records-chain records-grid records-model model-params clean
+.PHONY: all test unit signoff bench flow layout-png records records-crossed records-level records-chain records-grid records-model records-temperature records-package records-loads model-params clean
 
 all: build/synth/budiq_seq.spice build/synth/budiq_seq.v build/layout/budiq_qgen.gds
 
@@ -83,12 +83,13 @@ datasheet:
 # Records outside CI, failures included
 # ------------------------------------------------------------------------------
 
-CHAIN_CORNERS := typical,slow_hot,slow_cold,fast_cold
 CROSSED       := slow_cold_fast_passives,fast_hot_low_supply,fast_hot_low_supply_fast_passives,fast_cold_slow_passives
 LEVEL_CORNERS := typical,slow_hot,slow_cold
 LEVELS        := 4.47m,7.95m,14.1m,25.1m,44.7m
+PROCESS       := typical,slow_hot,fast_cold
+CORNERS       := typical,slow_hot,slow_cold,fast_cold
 
-records: records-crossed records-level records-chain records-grid records-model
+records: records-crossed records-level records-chain records-grid records-temperature records-package records-loads records-model
 
 records-crossed: all
 	mkdir -p build/records doc/records
@@ -98,7 +99,7 @@ records-crossed: all
 
 records-chain: all
 	mkdir -p build/records doc/records
-	-signoff sim records/records.toml chain --corner $(CHAIN_CORNERS) -j $(JOBS) \
+	-signoff sim records/records.toml chain --corner $(CORNERS) -j $(JOBS) \
 	    --out build/records/chain > build/records/chain.txt 2>&1
 	$(PYTHON) tools/records_table.py "Gain chain" "make records-chain" < build/records/chain.txt > doc/records/chain.rst
 
@@ -121,12 +122,42 @@ records-grid: all
 	    --out build/records/grid > build/records/grid.txt 2>&1
 	$(PYTHON) tools/records_table.py "Supply grid over mismatch" "make records-grid" < build/records/grid.txt > doc/records/grid.rst
 
+# The trimmed VC against temperature at each process corner, trims taken at
+# either end and held, and the 27 C trim held over 8 mismatch samples at
+# slow_hot, its worst corner
+records-temperature: all
+	mkdir -p build/records doc/records
+	-signoff sim records/records.toml temp_trim temp_cold_trim temp_hot_trim --corner $(PROCESS) --samples 0 -j $(JOBS) \
+	    --out build/records/temp_trim > build/records/temp_trim.txt 2>&1
+	$(PYTHON) tools/records_table.py "Trimmed VC against temperature" "make records-temperature" \
+	    build/records/temp_trim < build/records/temp_trim.txt > doc/records/temperature.rst
+	-signoff sim records/records.toml temp --corner slow_hot -j $(JOBS) \
+	    --out build/records/temp > build/records/temp.txt 2>&1
+	$(PYTHON) tools/records_table.py "Temperature over mismatch" "make records-temperature" \
+	    build/records/temp < build/records/temp.txt > doc/records/temperature_samples.rst
+
+# Behind 1 nH bond wires, the kit's pads and its ESD diodes
+records-package: all
+	mkdir -p build/records doc/records
+	-signoff sim records/records.toml package_ac package_noise package_irr --corner $(CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/records/package > build/records/package.txt 2>&1
+	$(PYTHON) tools/records_table.py "Pads, ESD and bond wires" "make records-package" \
+	    build/records/package < build/records/package.txt > doc/records/package.rst
+
+# I and Q mixer loads 5 and 10 percent apart, both ways
+records-loads: all
+	mkdir -p build/records doc/records
+	-signoff sim records/records.toml loads --corner $(CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/records/loads > build/records/loads.txt 2>&1
+	$(PYTHON) tools/records_table.py "Mixer load mismatch" "make records-loads" \
+	    build/records/loads < build/records/loads.txt > doc/records/loads.rst
+
 # The model's records read its parameter files at every corner. model_level.rst
 # also reads doc/records/level.rst and level_tail.rst, so records-level runs
 # first when both are made.
 records-model: all
 	mkdir -p build/records doc/records
-	-signoff sim signoff/budiq.toml model --corner typical,slow_hot,slow_cold,fast_cold -j $(JOBS) \
+	-signoff sim signoff/budiq.toml model --corner $(CORNERS) -j $(JOBS) \
 	    --out build/records/model > build/records/model.txt 2>&1
 	$(PYTHON) tools/model_records.py build/records/model build/records/model.txt doc/records
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import os
 import subprocess
 import sys
@@ -111,6 +112,7 @@ def test_records_table_keeps_every_run_and_note():
                           input=text, capture_output=True, text=True)
     assert done.returncode == 0
     assert "(extracted layout of budiq_qgen, schematic of budiq_lna, budiq_bias)" in done.stdout
+    assert re.search(r"made by ``make records`` on (commit|the work tree of commit) [0-9a-f]{7}\b", done.stdout)
     assert "     - typical level=7.95m" in done.stdout
     assert "vc = 0.48, irr_db = 43.1" in done.stdout
     assert "gain_i_db = 7.5, s11_db = -23.7" in done.stdout
@@ -131,6 +133,26 @@ def test_records_table_without_a_source_fails():
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "records_table.py"), "Title", "make records"],
                           input="ac typical: gain_i_db=7.5\n", capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_records_table_reads_a_cut_line_from_its_log(tmp_path):
+    line = "loads slow_hot sample 3: vc_equal_5150=0.55, irr_equal_db=45.2 and 2 more"
+    closing = "Not a sign-off. Schematic of budiq_lna, budiq_bias; runs in x"
+    command = [sys.executable, str(ROOT / "tools" / "records_table.py"), "Title", "make records", str(tmp_path)]
+    log = tmp_path / "spec" / "loads" / "slow_hot_sample_3" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("vc_equal_5150 = 0.55\nirr_equal_db = 45.2\nworst load case: i_10\nirr_i_10_db = 36.5\n"
+                   "irr_load_db = 36.5\n")
+    done = subprocess.run(command, input=line + "\n" + closing + "\n", capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "vc_equal_5150 = 0.55, irr_equal_db = 45.2, irr_i_10_db = 36.5, irr_load_db = 36.5" in done.stdout
+
+    # A log that lacks the figures the line counts, no log, and no folder all fail
+    log.write_text("vc_equal_5150 = 0.55\nirr_equal_db = 45.2\nirr_i_10_db = 36.5\n")
+    assert subprocess.run(command, input=line + "\n" + closing, capture_output=True, text=True).returncode != 0
+    log.unlink()
+    assert subprocess.run(command, input=line + "\n" + closing, capture_output=True, text=True).returncode != 0
+    assert subprocess.run(command[:-1], input=line + "\n" + closing, capture_output=True, text=True).returncode != 0
 
 
 def test_records_table_without_runs_fails():
