@@ -608,11 +608,19 @@ vdd_local = rect("m3", gate_column.left - 3.5, cluster_y - 2.45, 13.5, cluster_y
 tg_g = switch(gate_column.left - 1.0, cluster_y, SIZE["xm_pre_g_n"], SIZE["xm_pre_g_p"])
 inverter = switch(-1.8, cluster_y, SIZE["xm_pre_inv_n"], SIZE["xm_pre_inv_p"], joined=False)
 tg_w = switch(9.0, cluster_y, SIZE["xm_pre_w_n"], SIZE["xm_pre_w_p"])
-for pins in (tg_g, inverter, tg_w):
+for pins in (inverter, tg_w):
     well = pins["well"]
     stack(well.left, well.bottom, well.right, well.top, "m1", "m2")
     rect("m2", well.left, vdd_local.bottom, well.right, well.top)
     stack(well.left, vdd_local.bottom, well.right, vdd_local.top, "m2", "m3")
+
+# The gate switch's PMOS sits in a well of its own on vc, its drain, which
+# keeps the body effect off its threshold when VC is near mid-supply.
+gate_well, gate_drain = tg_g["well"], tg_g["drain"]
+stack(gate_well.left, gate_well.bottom, gate_well.left + 0.5, gate_well.top, "m1", "m3")
+rect("m3", gate_well.left, gate_well.bottom, gate_well.left + 0.5, gate_drain.top)
+rect("m3", gate_drain.left + 0.3, gate_drain.top - 1.0, gate_well.left + 0.5, gate_drain.top)
+stack(gate_drain.left + 0.3, gate_drain.top - 1.0, gate_drain.left + 0.8, gate_drain.top, "m2", "m3")
 
 # Inverter: source of the PMOS to its tap, of the NMOS to the guard ring
 inverter_p = inverter["p"]["source"]

@@ -78,7 +78,7 @@ xr_tail_qn     q_n   vss   vss   rppd      w=2u     l=2u                        
 xm_pre_inv_n  pre_b  pre    vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u            $ minimum
 xm_pre_inv_p  pre_b  pre    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u            $ balanced edges
 xm_pre_g_n    vc     pre    g      vss  sg13_lv_nmos  w=2u    l=0.13u            $ G settles in 45 ns
-xm_pre_g_p    vc     pre_b  g      vdd  sg13_lv_pmos  w=4u    l=0.13u            $ G settles in 45 ns
+xm_pre_g_p    vc     pre_b  g      vc   sg13_lv_pmos  w=4u    l=0.13u            $ own well on vc, no body effect
 xm_pre_w_n    vw     pre    w      vss  sg13_lv_nmos  w=2u    l=0.13u            $ W settles in 50 ns
 xm_pre_w_p    vw     pre_b  w      vdd  sg13_lv_pmos  w=4u    l=0.13u            $ W settles in 50 ns
 xm_pre_ip_n   vbo    pre    fg_ip  vss  sg13_lv_nmos  w=0.5u  l=0.13u            $ 200 fF node
