@@ -356,3 +356,51 @@ def test_missing_or_garbled_report_fails(tree):
     tree._origin = None
     with pytest.raises(datasheet.NotMade, match="report.json is missing"):
         tree.describe()
+
+
+# ------------------------------------------------------------------------------
+# Integration part
+# ------------------------------------------------------------------------------
+
+def integration_run(tmp_path, config, held_corners=("slow_hot",)):
+    """A run with the grid bench at both corners and the temperature bench at held_corners."""
+    row = datasheet.Row("temperature_hold", "temp.irr_temp_db", "", "dB", 30, None, False, None, list(held_corners))
+    run = run_folder(tmp_path, config._replace(rows=[*config.rows, row]))
+    for number, corner in enumerate(config.corners):
+        grid = tmp_path / "spec" / "grid" / corner
+        grid.mkdir(parents=True)
+        (grid / "command.log").write_text("".join(
+            f"irr_{name}_db = {40 + number + k / 10:g}\nvc_{name}_5150 = 0.4\n"
+            for k, (name, _, _) in enumerate(datasheet.grid_bench.FEEDS)))
+    for corner in held_corners:
+        folder = tmp_path / "spec" / "temp" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("vc_5150 = 0.53\nvc_5200 = 0.55\nvc_5250 = 0.51\nvc_5300 = 0.56\n"
+                                            "irr_m40_db = 37.12\nirr_85_db = 36.88\nirr_temp_db = 36.88\n")
+    return run
+
+
+def test_integration_part_known_figures(config, tmp_path, monkeypatch):
+    run = integration_run(tmp_path, config)
+    monkeypatch.setattr(datasheet.Run, "describe", lambda self: "sign-off run of the case")
+    text = "\n".join(datasheet.integration_part(run))
+    assert "     - 1 ohm, 0.5 nH\n     - 0.2 ohm, 0.02 nH" in text
+    assert "   * - slow_hot\n     - 41\n     - 41.1\n     - 41.2\n     - 41.3" in text
+    assert "   * - slow_hot\n     - 0.51 to 0.56\n     - 37.12\n     - 36.88" in text
+    assert "-40 C" in text and "85 C" in text
+    assert "   * - typical\n     - 0." not in text
+
+
+def test_integration_part_without_a_bench_run_fails(config, tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet.Run, "describe", lambda self: "sign-off run of the case")
+    run = integration_run(tmp_path, config, held_corners=())
+    run.config = run.config._replace(rows=[*run.config.rows[:-1], run.config.rows[-1]._replace(corners=["typical"])])
+    with pytest.raises(datasheet.NotMade):
+        datasheet.integration_part(run)
+    (tmp_path / "spec" / "temp" / "typical").mkdir(parents=True)
+    (tmp_path / "spec" / "temp" / "typical" / "command.log").write_text("vc_5150 = 0.5\nirr_m40_db = 37\n")
+    with pytest.raises(datasheet.NotMade):
+        datasheet.integration_part(run)
+    run.config = run.config._replace(rows=run.config.rows[:-1])
+    with pytest.raises(datasheet.NotMade, match="rows on temp.irr_temp_db"):
+        datasheet.integration_part(run)

@@ -51,7 +51,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import budiq_bench as bench_tools
 import budiq_measure as measure
+import grid_bench
 import irr_bench
+import temp_bench
 import wake_bench
 
 
@@ -80,7 +82,7 @@ MODEL_BENCH = "model"
 
 COLOURS = {"typical": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green"}
 
-Row = namedtuple("Row", "name figure about unit low high stretch cell")
+Row = namedtuple("Row", "name figure about unit low high stretch cell corners", defaults=(None,))
 Config = namedtuple("Config", "name path rows corners typical benches blocks drawn named")
 Value = namedtuple("Value", "number where")
 Result = namedtuple("Result", "row limit status values worst typical source")
@@ -159,7 +161,8 @@ def load_config(path, root=ROOT):
     data = read_toml(path, root)
     try:
         rows = [Row(entry["name"], entry.get("figure", ""), entry.get("about", entry["name"]), entry.get("unit", ""),
-                    entry.get("min"), entry.get("max"), bool(entry.get("stretch")), entry.get("cell"))
+                    entry.get("min"), entry.get("max"), bool(entry.get("stretch")), entry.get("cell"),
+                    entry.get("corners"))
                 for entry in data.get("spec", [])]
         corners, typical = [], None
         for corner in data.get("corner", []):
@@ -855,6 +858,39 @@ def wake_part(run):
                         (14, 16, 12, 16, 18, 16))]
 
 
+def feed_name(resistance, inductance):
+    return f"{resistance:g} ohm, {inductance * 1e9:g} nH"
+
+
+def integration_part(run):
+    """Image rejection on each supply feed, and with the 27 C trim held over temperature."""
+    feeds = [name for name, _, _ in grid_bench.FEEDS]
+    grid = []
+    for corner in run.config.corners:
+        figures, log = run.figures("grid", corner), run.spec / "grid" / corner / "command.log"
+        grid.append([corner, *(number(figure_value(figures, f"irr_{name}_db", log)) for name in feeds)])
+
+    held = [row for row in run.config.rows if row.figure == "temp.irr_temp_db"]
+    if len(held) != 1:
+        raise NotMade(f"{shown(run.config.path)} holds {len(held)} rows on temp.irr_temp_db, not one")
+    ends = [temp_bench.label(value) for value in temp_bench.HELD_TEMPERATURES]
+    temperature = []
+    for corner in held[0].corners or run.config.corners:
+        figures, log = run.figures("temp", corner), run.spec / "temp" / corner / "command.log"
+        trims = [figure_value(figures, f"vc_{start / 1e6:.0f}", log) for start in irr_bench.SUBBANDS]
+        temperature.append([corner, f"{min(trims):.2f} to {max(trims):.2f}",
+                            *(number(figure_value(figures, f"irr_{end}_db", log)) for end in ends)])
+
+    return [f"Image rejection with VC trimmed for every subband with each supply feed in place is listed in the "
+            f"following table, in dB, from the {run.describe()}, without mismatch.", "",
+            *list_table(["Corner", *(feed_name(r, l) for _, r, l in grid_bench.FEEDS)], grid,
+                        (16, *(84 // len(feeds),) * len(feeds))),
+            f"Image rejection with VC trimmed at {temp_bench.TRIM_TEMPERATURE} C and held while only the "
+            f"temperature moves is listed in the following table, in dB, from the same run, without mismatch.", "",
+            *list_table(["Corner", f"VC at {temp_bench.TRIM_TEMPERATURE} C (V)",
+                         *(f"{value} C" for value in temp_bench.HELD_TEMPERATURES)], temperature, (25, 25, 25, 25))]
+
+
 def layout_part(drawn):
     checks, area = layout_checks(drawn)
     rows = [[name, status, text] for name, status, text in checks] + [["Area", "", f"{area:.0f} um2"]]
@@ -914,7 +950,8 @@ def heading(runs):
 def write_tables(runs, drawn, pending, path):
     parts = [("runs", runs_part(runs)), ("electrical", electrical(runs[0], "macro's")),
              ("drawn", electrical(drawn, "drawn core's")), ("vc", vc_part(runs[0])),
-             ("wake", wake_part(runs[0])), ("layout", layout_part(drawn)), ("unmet", unmet_part(runs, pending))]
+             ("wake", wake_part(runs[0])), ("integration", integration_part(runs[0])),
+             ("layout", layout_part(drawn)), ("unmet", unmet_part(runs, pending))]
     lines = heading(runs)
     for name, part in parts:
         lines += [f".. datasheet part: {name}", "", *part]
