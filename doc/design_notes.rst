@@ -423,6 +423,53 @@ corner or the extracted core is named.
        9 s. The figures agree with those of the four resistors to four
        digits (grid and chain benches at every corner).
 
+   * - With VC trimmed at 27 C and held, image rejection fell to 29.8 dB at
+       -40 C at typical and 30.7 dB at 85 C at slow_hot (temp bench,
+       extracted core, nominal sample).
+     - The trimmed VC follows the varactor's threshold, which falls with
+       temperature. It rose by 0.54 to 0.57 mV/K at typical, 0.67 to
+       0.73 mV/K at slow_hot and 0.12 to 0.38 mV/K at fast_cold, while vw
+       fell by only 0.12 mV/K. vw's level was a weak-inversion VGS, a PTAT
+       drop and the sense device's VSG, whose drifts nearly cancel.
+     - The level device's VGS is multiplied by 1.33 (xrw_top and
+       xrw_bottom) in place of the PTAT drop, and the device is 48 um wide
+       instead of 32 um, so vw keeps 0.86 V at typical and falls by
+       0.53 mV/K. In the design as built the held trim gives 38.3, 37.1
+       and 41.6 dB at typical, slow_hot and fast_cold (section 2.15).
+   * - With the new vw, image rejection from ready fell from 44.7 to 36.6 dB
+       at slow_cold (wake bench, extracted core).
+     - The drive tails' turn-on steps Y down, and Cm1 carries the step onto
+       the varactor's gate g, 0.135 V below VC 70 ns after bias_en. With VC
+       trimmed at 0.52 V, 40 mV higher than before, and vdd at 1.08 V, both
+       halves of the gate's precharge switch had less drive than their
+       thresholds, which their bodies at vss and vdd raise. g was still
+       41 mV low when precharge ended and crept back through the 49 kohm
+       gate resistor with a time constant of about 130 ns.
+     - The switch's PMOS sits in its own n-well on vc, drawn in the core's
+       script, which removes its body effect and changes no capacitance on
+       g: 39.7 dB from ready at slow_cold and 48.5 dB or more at the other
+       corners, with every trim within 10 mV of its value before. Four
+       times wider switches settled g as well, but their
+       capacitance on g cost 8 to 9 dB of trimmed image rejection at
+       typical and fast_cold and put slow_hot's trim on the flat of C(VC).
+   * - Behind the kit's pad, its ESD diodes and a 1 nH bond wire, S11 was
+       -11.9 dB at typical and -11.3 dB at fast_cold, nearly flat across
+       the band (package ac bench).
+     - The bond wire adds about +j33 ohm at 5.2 GHz that nothing resonated.
+       The bare match was centred near 5.0 GHz (S11 -33 dB there) and
+       already leaned the same way.
+     - Lg from 3.3 to 2.7 nH, which absorbs most of the bond wire's
+       reactance. S11 is -16.6 dB or less behind the package and -15.4 dB
+       or less at the bare pins at every corner, and the gain rose by
+       0.2 dB at typical (section 2.16).
+   * - ``make records-loads`` and ``make records-temperature`` stopped in
+       tools/records_table.py, which found no run line.
+     - signoff sim cuts a run's line short after about 30 figures
+       ("... and 6 more"), and the table took the cut line for a note.
+     - records_table reads a cut run's figures from the run's own log in
+       the folder given to signoff sim --out, and fails if the log holds
+       fewer than the line counts.
+
 2 Records
 =========
 
@@ -1647,14 +1694,14 @@ signoff/budiq.toml grid --corner typical,slow_hot,slow_cold,fast_cold -j
      - 10.36
 
 Without the damping the gain at typical moved from 10.28 to 11.77 dB between
-the feeds, and with it by 0.5 dB. Over 20 mismatch samples at fast_cold
-(``make records-grid``, doc/records/grid.rst) the worst feed left 34.27 to
-40.98 dB, the least in sample 14 with 0.2 ohm and 50 pH. With 20 and 50 pH
-some samples trimmed the 5.15 GHz subband within two steps of the lower VC
-rail (0.14 V at the least), because the stiff grid asks for more
-capacitance there. That record, the level records of section 2.14 and the
-model's records were made with the damping split over four rppd of the same
-total resistance and area, which give the same figures to four digits.
+the feeds, and with it by 0.5 dB. These tables were taken before the
+changes of sections 2.15 and 2.16, which left the grid bench at 40.31 dB or
+more at fast_cold. Over 20 mismatch samples at fast_cold (``make
+records-grid``, doc/records/grid.rst, with those changes) the worst feed
+left 34.40 to 41.15 dB, the least in sample 14 with 0.2 ohm and 50 pH. With
+20 and 50 pH some samples trimmed the 5.15 GHz subband within three steps of
+the lower VC rail (0.16 V at the least), because the stiff grid asks for
+more capacitance there.
 
 2.13 Gain chain
 ---------------
@@ -1662,7 +1709,7 @@ total resistance and area, which give the same figures to four digits.
 The gain of each stage at 5.2 GHz, with VC trimmed for the 5.20 GHz subband,
 is listed in the following table in dB, from ``make records-chain``
 (doc/records/chain.rst, extracted core with the LNA and bias as schematics,
-after the decoupling was damped). Each figure is the ratio of two
+with the vw, Lg and gate switch of sections 2.15 and 2.16). Each figure is the ratio of two
 differential voltages: the RF pins to the LNA's drains, the drains to the
 drive followers' outputs, those outputs to the I tap (X to Y) and to the Q
 tap (Y to Z), and the taps to the outputs.
@@ -1680,43 +1727,43 @@ tap (Y to Z), and the taps to the outputs.
      - Pins to I
      - Pins to Q
    * - typical
-     - 28.59
+     - 28.82
      - -3.52
      - -7.57
-     - -7.58
+     - -7.57
      - -6.73
      - -6.69
-     - 10.77
-     - 10.81
+     - 11.00
+     - 11.04
    * - slow_hot
-     - 28.31
+     - 28.40
      - -3.60
-     - -7.46
-     - -7.47
+     - -7.45
+     - -7.45
      - -6.67
      - -6.63
-     - 10.57
-     - 10.60
+     - 10.67
+     - 10.71
    * - slow_cold
-     - 28.61
+     - 28.55
      - -3.85
      - -7.67
-     - -7.72
+     - -7.70
      - -6.37
      - -6.33
-     - 10.71
-     - 10.70
+     - 10.65
+     - 10.67
    * - fast_cold
-     - 29.04
+     - 29.27
      - -3.49
-     - -7.73
      - -7.72
+     - -7.73
      - -6.99
      - -6.94
-     - 10.84
-     - 10.91
+     - 11.08
+     - 11.12
 
-The loop loses 7.5 to 7.7 dB from the drive followers' outputs to the taps,
+The loop loses 7.4 to 7.7 dB from the drive followers' outputs to the taps,
 against 14 dB for R alone in a series loop of R, R_L and r' (505 ohm),
 because L resonates with the shunt capacitance on Y (the two followers'
 inputs and Cm1's plate), so that R carries 2.7 times the current of r'
@@ -1730,8 +1777,8 @@ is what the LNA's 28 dB makes up.
 
 Image rejection against input level, with VC trimmed for the 5.20 GHz
 subband, is listed in the following table in dB, from ``make
-records-level`` after the decoupling was damped (doc/records/level.rst,
-extracted core). The ratio of the drive tails' current to the loop's peak
+records-level`` with the changes of sections 2.15 and 2.16
+(doc/records/level.rst, extracted core). The ratio of the drive tails' current to the loop's peak
 current at -30 dBm comes from the schematic (doc/records/level_tail.rst).
 
 .. list-table::
@@ -1745,29 +1792,318 @@ current at -30 dBm comes from the schematic (doc/records/level_tail.rst).
      - -20 dBm
      - Tail ratio at -30 dBm
    * - typical
-     - 49.70
-     - 45.86
-     - 39.68
-     - 32.65
-     - 25.49
-     - 2.25
+     - 49.07
+     - 45.52
+     - 39.07
+     - 32.44
+     - 25.37
+     - 2.22
    * - slow_hot
-     - 49.57
-     - 50.64
-     - 48.97
-     - 46.18
-     - 35.29
-     - 2.37
+     - 48.93
+     - 50.19
+     - 49.13
+     - 45.29
+     - 34.91
+     - 2.34
    * - slow_cold
-     - 53.81
-     - 53.38
-     - 48.59
-     - 35.15
-     - 28.46
-     - 1.61
+     - 52.42
+     - 51.50
+     - 46.50
+     - 34.55
+     - 28.28
+     - 1.62
 
-At -20 dBm image rejection is 25.5 dB at typical and 28.5 dB at slow_cold,
+At -20 dBm image rejection is 25.4 dB at typical and 28.3 dB at slow_cold,
 short of 30 dB. The loop's peak current then exceeds the drive tails'
 current (a tail ratio of 0.51 to 0.65), so the drive followers cut off on
 the signal's peaks. The stated maximum input stays -30 dBm, where every
-corner keeps 39.7 dB or more.
+corner keeps 39.1 dB or more.
+
+
+2.15 Temperature
+----------------
+
+The temp bench (tools/temp_bench.py) trims VC for every subband at 27 C,
+then holds it while only the temperature moves to -40 and 85 C, with the
+corner's process and supply. The own row temperature_hold holds the worst
+image rejection over the band at either end to 30 dB at typical, slow_hot and
+fast_cold. Before the change the bench gave the figures in the following
+table, in dB (``signoff sim signoff/budiq.toml temp --corner
+typical,slow_hot,fast_cold --samples 0``, extracted core, nominal sample).
+The middle columns hold the new vw with Lg at 3.3 nH, the last ones the
+design as built, with Lg at 2.7 nH (section 2.16) and the gate switch of
+section 1 on its own well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, -40 C
+     - Before, 85 C
+     - New vw, -40 C
+     - New vw, 85 C
+     - As built, -40 C
+     - As built, 85 C
+   * - typical
+     - 29.81
+     - 31.97
+     - 38.29
+     - 38.73
+     - 38.33
+     - 38.39
+   * - slow_hot
+     - 32.23
+     - 30.66
+     - 37.05
+     - 36.94
+     - 37.07
+     - 38.41
+   * - fast_cold
+     - 37.11
+     - 40.24
+     - 40.40
+     - 43.27
+     - 41.55
+     - 43.37
+
+The trimmed VC against temperature was recorded by the temp_trim bench of
+records/records.toml, which trims again at -40, -10, 27, 55 and 85 C, and
+fits a line through the five trims of each subband. Its slopes before the
+change, and from ``make records-temperature`` after it
+(doc/records/temperature.rst), are listed in the following table in mV/K.
+The trims are found in 10 mV steps, so each slope is good to about
+0.1 mV/K.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, 5.15 to 5.30 GHz
+     - As built, 5.15 GHz
+     - 5.20 GHz
+     - 5.25 GHz
+     - 5.30 GHz
+   * - typical
+     - 0.54 to 0.57
+     - 0.09
+     - 0.06
+     - 0.16
+     - 0.16
+   * - slow_hot
+     - 0.67 to 0.73
+     - 0.25
+     - 0.32
+     - 0.32
+     - 0.41
+   * - fast_cold
+     - 0.12 to 0.38
+     - -0.26
+     - -0.16
+     - -0.10
+     - 0.00
+
+The trimmed VC sits near vw less the varactor's threshold, which falls by
+about 0.7 mV/K, so vw must fall with it. Its level was a weak-inversion
+VGS of the level device (-0.25 mV/K), a PTAT drop of 58 mV across an rppd
+(+0.22 mV/K) and the VSG of the sense device (-0.1 mV/K). Each variant in
+the following table was solved at -40, 27 and 85 C with the bias block alone
+(its schematic, en high), at typical. The slope is taken from -40 to 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - vw at 27 C (V)
+     - Slope (mV/K)
+   * - As before: level device 32 um, PTAT drop, sense device 80 um
+     - 0.860
+     - -0.12
+   * - Sense device 320 um
+     - 0.774
+     - -0.42
+   * - No PTAT drop
+     - 0.803
+     - -0.34
+   * - Level device 128 um
+     - 0.791
+     - -0.39
+   * - VGS times about 1.33, level device 80 um
+     - 0.829
+     - -0.66
+   * - VGS times about 1.5, level device 80 um
+     - 0.869
+     - -0.74
+   * - VGS times about 1.5, level device 120 um
+     - 0.844
+     - -0.84
+   * - VGS times about 1.27, level device 32 um
+     - 0.868
+     - -0.39
+   * - VGS times about 1.27, level device 40 um
+     - 0.853
+     - -0.46
+   * - VGS times about 1.33, level device 48 um, as built
+     - 0.859
+     - -0.53
+
+The first three changes each add about 3.7 mV/K of fall for every volt of
+level that they take away, because the drop and the weak-inversion terms
+scale alike with temperature, so none of them can give the fall at the same
+level. Multiplying the VGS carries more of the level device's threshold into
+vw for the same level. The multiplier was set to take out about 0.4 mV/K at
+every corner: -0.53 mV/K at typical, -0.58 mV/K at slow_hot and
+-0.47 mV/K at fast_cold, where the varactor's own drift is smallest, so the
+fast corner's trims now fall slightly with temperature. vw at 27 C moved
+from 0.930 to 0.943 V at slow_hot and from 0.792 to 0.779 V at fast_cold,
+and at slow_cold (-40 C) it is 0.979 V. The startup bench's well error
+stays at 0.21 mV or less and its reference current at 18.7 uA or more, and
+the loop bench's margins at 61.4 degrees or more at the four corners.
+
+The temp bench over 8 mismatch samples at slow_hot, the worst corner
+(``make records-temperature``, doc/records/temperature_samples.rst), gave
+35.43 to 37.04 dB, the least in sample 6 at 85 C.
+
+The same record trims at one end of the range and holds the trim at 27 C
+and at the other end (benches temp_cold_trim and temp_hot_trim), nominal
+sample. The results are listed in the following table, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed at -40 C, held at 27 C
+     - Trimmed at -40 C, held at 85 C
+     - Trimmed at 85 C, held at 27 C
+     - Trimmed at 85 C, held at -40 C
+   * - typical
+     - 42.38
+     - 37.79
+     - 36.40
+     - 32.13
+   * - slow_hot
+     - 36.76
+     - 32.16
+     - 37.57
+     - 33.33
+   * - fast_cold
+     - 42.53
+     - 41.30
+     - 44.54
+     - 40.00
+
+A trim held over 58 to 67 K keeps 36.4 dB or more on the nominal sample,
+and one held over the whole 125 K keeps 32.1 dB, which leaves too little for
+mismatch, whose 8 samples cost up to 1.6 dB against the nominal one at
+slow_hot. The re-trim rule stated in the datasheet is therefore: VC holds
+within 70 K of the temperature at which it was trimmed, so a trim at 27 C
+covers the whole range.
+
+2.16 Pads, ESD diodes and bond wires
+------------------------------------
+
+benches/package.inc puts each RF pin behind a 1 nH bond wire with 0.3 ohm
+of skin-effect loss, the kit's bondpad, and the kit's diodevdd_2kv and
+diodevss_2kv to the macro's supply. The kit's bondpad subcircuit is an
+empty placeholder, so its capacitance to the substrate is given beside it
+as a cparasitic of 86.8 fF, from the kit's nominal extraction rules for
+Metal3, the pad's lowest layer (6400 um2 at 12.0 aF/um2 and 320 um at
+31.4 aF/um). trimmed_deck.py and irr_bench.py take --package, which makes the
+deck's rf_p and rf_n the package pins.
+
+Lg was swept with the ac bench at the bare pins and behind the package, at
+typical and fast_cold, with the new vw. The results are listed in the
+following table, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lg (nH)
+     - S11 bare, typical
+     - S11 bare, fast_cold
+     - S11 package, typical
+     - S11 package, fast_cold
+     - Gain to I bare, typical
+     - Gain to I package, typical
+   * - 3.3
+     - -17.44
+     - not run
+     - -11.90
+     - -11.33
+     - 10.77
+     - 9.93
+   * - 2.9
+     - -21.64
+     - -21.90
+     - -15.86
+     - -15.06
+     - 11.05
+     - 11.04
+   * - 2.7, as built
+     - -18.30
+     - -18.26
+     - -18.09
+     - -17.78
+     - 11.00
+     - 11.56
+   * - 2.5
+     - -14.76
+     - -14.74
+     - -19.27
+     - -19.69
+     - 10.84
+     - 12.04
+
+2.7 nH gives both about -18 dB at these corners. The noise figure with it is
+3.67 dB at typical and 4.41 dB at slow_hot at the bare pins (noise bench),
+and 3.49 and 4.21 dB behind the package. Gain from the package pins is 0.4
+to 1.0 dB above the bare pins' gain, because the bond wire and the pad form
+a step-up. The common-mode input resistance at the package pins falls to
+0.43 to 0.51 ohm over 0.1 to 40 GHz, which is still positive.
+``make records-package`` (doc/records/package.rst) gives every corner.
+
+2.17 Mixer loads
+----------------
+
+The load bench (tools/load_bench.py) raises the load of the I or the Q pair
+by 5 or 10 % of the fixture's 60 fF, trims VC for every subband with the
+unequal loads in place, and prints the worst image rejection over the band
+for each case. ``make records-loads`` (doc/records/loads.rst) gave the
+figures in the following table in dB, nominal sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Equal
+     - I + 5 %
+     - I + 10 %
+     - Q + 5 %
+     - Q + 10 %
+   * - typical
+     - 43.12
+     - 39.10
+     - 36.11
+     - 43.15
+     - 38.61
+   * - slow_hot
+     - 45.79
+     - 43.80
+     - 38.89
+     - 40.45
+     - 36.76
+   * - slow_cold
+     - 43.73
+     - 39.48
+     - 36.31
+     - 44.25
+     - 39.83
+   * - fast_cold
+     - 41.55
+     - 37.98
+     - 35.35
+     - 42.65
+     - 38.55
+
+Loads 10 % apart in either direction keep 35.3 dB or more at every corner,
+which is the allowed difference that the datasheet states. The cases were
+not combined with the mismatch samples.

@@ -376,8 +376,7 @@ the following table.
 The release was read as a designer reads it and simulated at single corners
 in cases that no bench applied: low-loss supply grids, the gain chain, a trim
 held over temperature, pads and bond wires, and unequal mixer loads. The
-findings are listed in the following table. F3 to F5 are open and are not
-fixed yet.
+findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -420,20 +419,35 @@ fixed yet.
      - A VC trimmed at 27 C leaves 28.8 dB at -40 C and 32.6 dB at 85 C at
        typical.
      - medium
-     - Open.
-     - Not yet covered.
+     - vw falls with the varactor's threshold (about -0.5 mV/K), because
+       its level device's VGS is multiplied by 1.33 in place of a diode and
+       a PTAT drop. The trimmed VC now drifts by -0.26 to 0.41 mV/K against
+       0.12 to 0.73 mV/K, and a trim held from 27 C gives 37.1 dB or more
+       at -40 and 85 C (design notes, section 2.15). E8's re-trim rule
+       is no longer needed.
+     - Own row temperature_hold (temp bench at typical, slow_hot and
+       fast_cold: VC trimmed at 27 C, held at -40 and 85 C, at least
+       30 dB). ``make records-temperature`` gives the trimmed VC against
+       temperature and the held trim over 8 mismatch samples at slow_hot.
    * - F4
      - With the kit's pad, ESD diodes and a 1 nH bond wire on each RF pin,
        S11 is -10.5 dB at typical and -10.1 dB at fast_cold.
      - low
-     - Open.
-     - Not yet covered.
+     - Lg from 3.3 to 2.7 nH, which centres the match between the bare pins
+       and the pins behind a pad and a bond wire. With them S11 is -16.6 dB
+       or less at every corner, and -15.4 dB or less at the bare pins
+       (design notes, section 2.16).
+     - ``make records-package`` (ac, noise and irr benches behind
+       benches/package.inc at every corner); the row s11 at the bare pins.
    * - F5
      - The I pair loaded 5 % more than Q leaves 35.3 dB against 37.5 dB at
        typical.
      - low
-     - Open.
-     - Not yet covered.
+     - None to the circuit. The datasheet states the allowed difference
+       between the I and Q mixer loads, 10 % of the 60 fF load, from a
+       record that trims with the loads apart by 5 and 10 % both ways
+       (35.3 dB or more at every corner on the nominal sample).
+     - ``make records-loads`` (load bench at every corner).
    * - F6
      - The datasheet named the sign-off run by a folder of the machine that
        made it, and two tools fell back to a fixed kit path when PDK_ROOT

@@ -60,15 +60,25 @@ decoupling carries 1.5 ohm in series, so that it cannot resonate with such a
 grid in the band, and vc is trimmed on the chip's own grid.
 
 vc is trimmed once per 50 MHz subband for equal I and Q amplitudes, in steps
-of 10 mV. The trimmed value moves by about 0.7 mV/K, so vc must be trimmed
-again after the die temperature has moved by about 30 K. A trim kept from
-27 C left 30.3 dB of image rejection at 85 C at typical (review finding E8).
+of 10 mV, with the chip's own supply grid, pads and mixer loads in place. The
+varactor's well level vw falls with the varactor's threshold, so the trimmed
+value drifts by only -0.26 to 0.41 mV/K over the corners and subbands. A trim
+holds within 70 K of the temperature at which it was taken, so one taken at
+27 C may be kept from -40 to 85 C (doc/records/temperature.rst).
+
+The input match is centred between the bare pins and pins behind a pad, the
+kit's ESD diodes and a 1 nH bond wire (doc/records/package.rst). The I and Q
+mixer loads may differ by up to 10 % (doc/records/loads.rst).
 
 After pd falls, the sequencer enables the bias, precharges the coupling nodes
 from one cycle later until the bias has settled, and raises ready 40 ns after
 precharge ends (edge 25 of clk after the release, 240 to 250 ns).
 
 ## 4 Results
+
+The circuit has changed since the run below: the damped supply decoupling,
+vw's drift, Lg and the gate's precharge switch. The table is kept until the
+next whole run replaces it.
 
 The results below come from the release check of the macro,
 `signoff run signoff/budiq.toml --release`, and a whole run of
@@ -175,6 +185,9 @@ committed in doc/records/. They are listed in the following table.
 | `make records-chain` | chain.rst | the gain of each stage at 5.2 GHz at the four corners, extracted core |
 | `make records-level` | level.rst, level_tail.rst | image rejection against input level to -20 dBm on the extracted core, and the drive tails' current and headroom from the schematic, whose device names the extraction does not keep |
 | `make records-grid` | grid.rst | the supply-grid bench over 20 mismatch samples at fast_cold |
+| `make records-temperature` | temperature.rst, temperature_samples.rst | the trimmed VC against temperature for each subband at typical, slow_hot and fast_cold, trims taken at either end of the range and held, and the 27 C trim held over 8 mismatch samples at slow_hot |
+| `make records-package` | package.rst | the ac, noise and irr benches behind bond wires, pads and ESD diodes at the four corners |
+| `make records-loads` | loads.rst | image rejection trimmed with the I or Q mixer loads 5 and 10 % apart, at the four corners |
 | `make records-model` | model_vc.rst, model_level.rst | the real-number model's image rejection against VC for each subband, and against input level beside the transistors' figures |
 
 `make records-model` reads the level records, so `make records-level` runs
