@@ -182,6 +182,20 @@ def test_ac_table_with_twice_the_gain_fails(config, tmp_path):
         datasheet.ac_curves(run, "typical")
 
 
+@pytest.mark.parametrize("table_value, agrees", [("1.0423650999e+01", True), ("1.0423549001e+01", True),
+                                                 ("1.0423660000e+01", False), ("1.0423530000e+01", False)])
+def test_ac_table_against_a_figure_rounded_twice(config, tmp_path, table_value, agrees):
+    # meas prints 7 digits and the bench then 6, so 10.4236 in values.csv may
+    # stand for a table value that meas printed as 10.42365 or 10.42355, and
+    # for nothing 1e-5 dB beyond.
+    run = ac_run(tmp_path, config, (CASES / "datasheet_ac_gain.txt").read_text().replace("1.0423600000e+01", table_value))
+    if agrees:
+        datasheet.ac_curves(run, "typical")
+    else:
+        with pytest.raises(datasheet.NotMade, match="gain_i"):
+            datasheet.ac_curves(run, "typical")
+
+
 def test_missing_ac_table_fails(config, tmp_path):
     with pytest.raises(datasheet.NotMade, match="ac/typical/ac_gain.txt is missing"):
         datasheet.ac_curves(run_folder(tmp_path, config), "typical")

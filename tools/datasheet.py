@@ -576,7 +576,9 @@ def ac_curves(run, corner):
         printed = run.row_values(name, corner)
         if len(printed) != 1:
             raise NotMade(f"values.csv holds {len(printed)} values of {name} at {corner}")
-        if not agrees(printed[0], float(computed), 6):
+        # The row's figure was rounded twice: to 7 digits by meas, then to 6
+        # by tools/trimmed_deck.py, so the table's value is rounded the same way.
+        if not agrees(printed[0], float(f"{computed:.7g}"), 6):
             raise NotMade(f"{shown(path)} gives {name} {computed:.6g} dB, values.csv {printed[0]:.6g} dB at {corner}")
     return found
 
