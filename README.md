@@ -76,103 +76,58 @@ precharge ends (edge 25 of clk after the release, 240 to 250 ns).
 
 ## 4 Results
 
-The circuit has changed since the run below: the damped supply decoupling,
-vw's drift, Lg and the gate's precharge switch. The table is kept until the
-next whole run replaces it.
-
-The results below come from the release check of the macro,
-`signoff run signoff/budiq.toml --release`, and a whole run of
-`signoff run signoff/budiq_qgen.toml`, both on a clean clone of commit 363335e
-with an empty HOME (2026-12-21). The table is copied from that run's
-spec/table.md. budiq_qgen is simulated as its extracted layout in every bench
-of the macro, and the LNA and bias as schematics, so signoff's own status words
-("on the schematic") are left out and the source is given per row. The two
-stretch rows gate nothing and stay printed as missed. Later commits change
-documents, the datasheet's generated files, the headings of the model's
-records, and testbench and tool structure (the model and sequencer connected
-by name in the testbenches, one lookup of the kit's Verilog cell models, and a
-test that holds the startup deck's precharge window to the sequencer's
-counts), but no circuit, deck or limit. `.ci/run` on a clean clone of
-9841e8b with an empty HOME (1907 s) gave SIGNOFF PASS for both
-configurations and the same two tables. The records that follow, the gain
-chain and the level record split between the extracted core and the
-schematic, change the decks and tools of `make records-chain`,
-`make records-level` and `make records-model`, and no sign-off bench,
-circuit or limit.
+The results below come from `.ci/run` on a clean clone of commit b689fc8
+with an empty HOME (2026-12-22, 1273 s on 8 cores), which ran
+`signoff run signoff/budiq.toml` and `signoff run signoff/budiq_qgen.toml`
+whole. Both gave SIGNOFF PASS, with 26 of 26 rows and 3 of 3 faults for the
+macro, and DRC, LVS, 3 of 3 rows and the layout fault for the drawn core.
+The table is copied from the macro's spec/table.md. budiq_qgen is simulated
+as its extracted layout in every bench of the macro, and the LNA and bias as
+schematics, so signoff's own status words ("on the schematic") are left out
+and the source is given per row. The two stretch rows gate nothing and stay
+printed as missed. The commits after b689fc8 change only the datasheet's
+generated files, this section and one agreement check of the datasheet
+generator. The release check (`--release`) was last run on commit 363335e and
+has not been run since.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Voltage gain, RF pins to I, 5.2 GHz | at least 6 | 10.367 | dB | slow_hot | 10.367 | 10.689 | met | extracted core, schematic LNA and bias |
-| Voltage gain, RF pins to Q, 5.2 GHz | at least 6 | 10.384 | dB | slow_hot | 10.384 | 10.732 | met | extracted core, schematic LNA and bias |
-| Noise figure at 5.2 GHz (.noise) | at most 6.5 | 4.5557 | dB | slow_hot | 3.0558 | 4.5557 | met | extracted core, schematic LNA and bias |
-| Image rejection after trim, 5.15 to 5.35 GHz, extracted core | at least 30 | 34.79 | dB | fast_cold sample 8 | 34.79 | 48.23 | met | extracted core, schematic LNA and bias |
-| Input reflection, 5.15 to 5.35 GHz | at most -8 | -17.168 | dB | fast_cold | -22.545 | -17.168 | met | extracted core, schematic LNA and bias |
-| In-band gain over supply-to-output gain, 1 to 200 MHz | at least 30 | 42.353 | dB | slow_hot sample 1 | 42.353 | 46.66 | met | extracted core, schematic LNA and bias |
+| Voltage gain, RF pins to I, 5.2 GHz | at least 6 | 10.65 | dB | slow_cold | 10.65 | 11.081 | met | extracted core, schematic LNA and bias |
+| Voltage gain, RF pins to Q, 5.2 GHz | at least 6 | 10.669 | dB | slow_cold | 10.669 | 11.119 | met | extracted core, schematic LNA and bias |
+| Noise figure at 5.2 GHz (.noise) | at most 6.5 | 4.4087 | dB | slow_hot | 2.9436 | 4.4087 | met | extracted core, schematic LNA and bias |
+| Image rejection after trim, 5.15 to 5.35 GHz, extracted core | at least 30 | 37.51 | dB | fast_cold sample 14 | 37.51 | 48.13 | met | extracted core, schematic LNA and bias |
+| Input reflection, 5.15 to 5.35 GHz | at most -8 | -15.39 | dB | slow_cold | -18.297 | -15.39 | met | extracted core, schematic LNA and bias |
+| In-band gain over supply-to-output gain, 1 to 200 MHz | at least 30 | 42.636 | dB | slow_hot sample 1 | 42.636 | 47.113 | met | extracted core, schematic LNA and bias |
 | Power-down release to gain within 1 dB and phase within 2 degrees | at most 300 | 205.9 | ns | slow_hot | 205.5 | 205.9 | met | extracted core, schematic LNA and bias |
 | Supply power, awake | at most 20 | 17.358 | mW | typical | 17.358 | 17.358 | met | extracted core, schematic LNA and bias |
-| Whole circuit, sequencer acting: lesser of I and Q gain after ready | at least 6 | 9.865 | dB | typical | 9.865 | 9.865 | met | extracted core, schematic LNA and bias, sequencer as kit cells |
-| Whole circuit, sequencer acting: lesser of I and Q gain after ready | at least 6 | 9.567 | dB | slow_hot | 9.567 | 9.941 | met | extracted core, schematic LNA and bias, sequencer as kit cells |
-| Bias reference current after supply ramp and after power-down release | at least 10 | 18.989 | uA | slow_cold | 18.989 | 115.48 | met | extracted core, schematic LNA and bias |
-| Peak loop gain of the self-biased reference | at most -1 | -4.154 | dB | slow_cold | -4.574 | -4.154 | met | extracted core, schematic LNA and bias |
-| Worst phase margin of the feedback amplifiers in the bias block | at least 45 | 61.44 | degrees | fast_cold | 61.44 | 73.21 | met | extracted core, schematic LNA and bias |
-| Real-number model against transistors, gain at 5.2 GHz | at most 1 | 0.008307 | dB | slow_cold | 0.0008339 | 0.008307 | met | model against extracted core |
+| Whole circuit, sequencer acting: lesser of I and Q gain after ready | at least 6 | 10.34 | dB | typical | 10.34 | 10.34 | met | extracted core, schematic LNA and bias, sequencer as kit cells |
+| Whole circuit, sequencer acting: lesser of I and Q gain after ready | at least 6 | 9.764 | dB | slow_cold | 9.764 | 10.42 | met | extracted core, schematic LNA and bias, sequencer as kit cells |
+| Bias reference current after supply ramp and after power-down release | at least 10 | 18.773 | uA | slow_cold | 18.773 | 115.48 | met | extracted core, schematic LNA and bias |
+| Peak loop gain of the self-biased reference | at most -1 | -4.153 | dB | slow_cold | -4.574 | -4.153 | met | extracted core, schematic LNA and bias |
+| Worst phase margin of the feedback amplifiers in the bias block | at least 45 | 61.44 | degrees | fast_cold | 61.44 | 73.13 | met | extracted core, schematic LNA and bias |
+| Real-number model against transistors, gain at 5.2 GHz | at most 1 | 0.005388 | dB | fast_cold | 0.001754 | 0.005388 | met | model against extracted core |
 | Self-checking sequencer bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and gates (Icarus) |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | typical | 0 | 0 | met | RTL and gates (Icarus) |
 | Worst setup slack, slow and fast, 5 percent derate | at least 0 | 3.826 | ns | typical | 3.826 | 3.826 | met | routed layout (OpenROAD) |
 | Worst hold slack, slow and fast, 5 percent derate | at least 0 | 0.1243 | ns | typical | 0.1243 | 0.1243 | met | routed layout (OpenROAD) |
 | Routing violations after detailed route | at most 0 | 0 |  | typical | 0 | 0 | met | routed layout (OpenROAD) |
-| Input third-order intercept, two tones | at least -10 | -14.73 | dBm | typical | -14.73 | -14.73 | missed (stretch) | extracted core, schematic LNA and bias |
-| Supply current in power-down, fast corner at 85 C | at most 1 | 8.3203 | uA | fast_cold temp=85 | 8.3203 | 8.3203 | missed (stretch) | extracted core, schematic LNA and bias |
-| Image rejection at 5.2 GHz from ready on, whole macro waking | at least 30 | 38 | dB | slow_cold | 38 | 43.2 | met | extracted core, schematic LNA and bias |
-| Common-mode EMF to I against the differential gain, 5.15 to 5.35 GHz | at most -6 | -13.877 | dB | fast_cold | -14.305 | -13.877 | met | extracted core, schematic LNA and bias |
-| Common-mode EMF to Q against the differential gain, 5.15 to 5.35 GHz | at most -6 | -18.817 | dB | typical | -19.228 | -18.817 | met | extracted core, schematic LNA and bias |
-| Least common-mode input resistance, 0.1 to 40 GHz | at least 0 | 3.5077 | ohm | slow_cold | 3.5077 | 4.6471 | met | extracted core, schematic LNA and bias |
-| Varactor well against its settled level when precharge ends and 40 ns later | at most 2 | 0.2131 | mV | slow_hot | 0.0028 | 0.2131 | met | extracted core, schematic LNA and bias |
+| Input third-order intercept, two tones | at least -10 | -15.3 | dBm | typical | -15.3 | -15.3 | missed (stretch) | extracted core, schematic LNA and bias |
+| Supply current in power-down, fast corner at 85 C | at most 1 | 8.3202 | uA | fast_cold temp=85 | 8.3202 | 8.3202 | missed (stretch) | extracted core, schematic LNA and bias |
+| Image rejection at 5.2 GHz from ready on, whole macro waking | at least 30 | 39.72 | dB | slow_cold | 39.72 | 52.07 | met | extracted core, schematic LNA and bias |
+| Image rejection trimmed on each supply feed, the fixture's and 0.2 ohm with 20 to 200 pH, 5.15 to 5.35 GHz | at least 30 | 40.31 | dB | fast_cold | 40.31 | 43.39 | met | extracted core, schematic LNA and bias |
+| Image rejection with VC trimmed at 27 C and held at -40 and 85 C, 5.15 to 5.35 GHz | at least 30 | 37.07 | dB | slow_hot | 37.07 | 41.55 | met | extracted core, schematic LNA and bias |
+| Common-mode EMF to I against the differential gain, 5.15 to 5.35 GHz | at most -6 | -15.559 | dB | fast_cold | -16.142 | -15.559 | met | extracted core, schematic LNA and bias |
+| Common-mode EMF to Q against the differential gain, 5.15 to 5.35 GHz | at most -6 | -20.505 | dB | typical | -20.936 | -20.505 | met | extracted core, schematic LNA and bias |
+| Least common-mode input resistance, 0.1 to 40 GHz | at least 0 | 2.5193 | ohm | slow_cold | 2.5193 | 3.662 | met | extracted core, schematic LNA and bias |
+| Varactor well against its settled level when precharge ends and 40 ns later | at most 2 | 0.2285 | mV | slow_hot | 0.0025 | 0.2285 | met | extracted core, schematic LNA and bias |
 
 The drawn core's own configuration (signoff/budiq_qgen.toml) passed DRC and
 LVS, and gave the rows below in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Image rejection after trim, 5.20 to 5.25 GHz, extracted core in the macro | at least 30 | 37.889 | dB | slow_cold | 37.889 | 42.106 | met | extracted core in the macro |
+| Image rejection after trim, 5.20 to 5.25 GHz, extracted core in the macro | at least 30 | 46.604 | dB | slow_cold | 46.604 | 49.305 | met | extracted core in the macro |
 | Series wiring resistance of the capacitor branch, Y tap to Z tap | at most 1 | 0.7253 | ohm | typical | 0.7253 | 0.7253 | met | drawn layout, Magic's resistance extraction |
-
-### 4.1 Release check
-
-`signoff run signoff/budiq.toml --release` holds every row to its bar with
-nothing open: signoff/pending is empty, and no row is out of reach. It printed
-the following lines (2026-12-21, 1542 s on 8 cores):
-
-```
-signoff 1.6c: budiq (models, ihp-sg13g2); logs in build/signoff/budiq
-N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the macro is analog, so its rows judge transistor benches, the real-number model and the sequencer's own runs
-N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the macro is analog, so its rows judge transistor benches, the real-number model and the sequencer's own runs
-N/A   rebuilt      no [[rebuilt]] view is listed
-N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the macro is analog, so its rows judge transistor benches, the real-number model and the sequencer's own runs
-N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the macro is analog, so its rows judge transistor benches, the real-number model and the sequencer's own runs
-PASS  lock         2 of 2 items passed, 0 s
-PASS  spec         24 of 24 items passed, 1261 s
-        note: budiq_lna, budiq_bias: simulated from the SPICE netlist, with no layout extracted
-        note: supply_power: the specification bounds supply power at the typical corner only
-        note: function_typical: the whole circuit is first proven at the typical corner on its own
-        note: sequencer_bench: logic is judged by its own simulator at one corner
-        note: sequencer_reset: logic is judged by its own simulator at one corner
-        note: sequencer_setup_slack: the flow times its own slow and fast corners in one run
-        note: sequencer_hold_slack: the flow times its own slow and fast corners in one run
-        note: sequencer_routing: the flow routes once, with its own corners
-        note: stretch row iip3, missed on the schematic: -14.73 dBm (at least -10) at typical
-        note: stretch row powerdown_current, missed on the schematic: 8.320257 uA (at most 1) at fast_cold temp=85
-        note: commands that simulate no corner: logic (Icarus runs the sequencer at zero delay, where no corner bears on it), flow (the flow times its own slow and fast corners on one routed layout)
-        note: the project's own commands, whose figures are taken as printed: ac, noise, irr, psrr, wake, loop, model, logic and 2 more
-N/A   goals        no [[goal]] has a bound
-PASS  faults       3 of 3 items passed, 280 s
-SIGNOFF PASS budiq: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
-
-The drawn core's run, without --release, printed SIGNOFF PASS (lock, parasitic extraction, LVS,
-DRC, 3 of 3 spec items and its layout fault; not applicable: LEF, rebuilt
-views, goals). "on the schematic" in the notes refers to budiq_lna and
-budiq_bias; budiq_qgen is its extracted layout in every macro bench.
 
 ## 5 Records
 
