@@ -1955,9 +1955,10 @@ every corner: -0.53 mV/K at typical, -0.58 mV/K at slow_hot and
 -0.47 mV/K at fast_cold, where the varactor's own drift is smallest, so the
 fast corner's trims now fall slightly with temperature. vw at 27 C moved
 from 0.930 to 0.943 V at slow_hot and from 0.792 to 0.779 V at fast_cold,
-and at slow_cold (-40 C) it is 0.979 V. The startup bench's well error
-stays at 0.21 mV or less and its reference current at 18.7 uA or more, and
-the loop bench's margins at 61.4 degrees or more at the four corners.
+and at slow_cold (-40 C) it is 0.979 V. In the CI run of the design as
+built the startup bench's well error stays at 0.23 mV or less and its
+reference current at 18.8 uA or more, and the loop bench's margins at
+61.4 degrees or more at the four corners.
 
 The temp bench over 8 mismatch samples at slow_hot, the worst corner
 (``make records-temperature``, doc/records/temperature_samples.rst), gave
