@@ -85,8 +85,8 @@ The table is copied from the macro's spec/table.md. budiq_qgen is simulated
 as its extracted layout in every bench of the macro, and the LNA and bias as
 schematics, so signoff's own status words ("on the schematic") are left out
 and the source is given per row. The two stretch rows gate nothing and stay
-printed as missed. The commits after b689fc8 change only the datasheet's
-generated files, this section and one agreement check of the datasheet
+printed as missed. The commits after b689fc8 change only documents, the
+datasheet's generated files and one agreement check of the datasheet
 generator. The release check (`--release`) was last run on commit 363335e and
 has not been run since.
 
