@@ -146,3 +146,14 @@ def test_packaged_deck_reads_the_package_pins(tmp_path):
     assert "xdut   vdd 0 pad_p pad_n" in (tmp_path / "package_fixture.inc").read_text()
     lines, _ = trimmed_deck.deck_lines(bench, deck_path, False)
     assert [line for line in lines if "fixture" in line] == [f'.include "{(tmp_path / "core_fixture.inc").resolve()}"']
+
+
+def test_packaged_deck_takes_the_fixture_it_includes(tmp_path):
+    (tmp_path / "decks").mkdir()
+    (tmp_path / "other").mkdir()
+    (tmp_path / "other" / "core_fixture.inc").write_text(
+        "* other fixture\nxdut   vdd 0 rf_p rf_n i_p i_n q_p q_n vc en pre  budiq_core\n")
+    deck_path = tmp_path / "decks" / "deck.sp"
+    deck_path.write_text(KNOWN.replace("vsup  sup   0     1.2", ".include ../other/core_fixture.inc\nvsup  sup   0     1.2"))
+    trimmed_deck.deck_lines(budiq_bench.Setup(tmp_path, 1.2, "header", "cells"), deck_path, True)
+    assert (tmp_path / "package_fixture.inc").read_text().startswith("* other fixture")

@@ -56,12 +56,13 @@ def deck_lines(bench, deck, package):
     """The deck's circuit and control lines, its fixture packaged when asked."""
     lines, control = bench_tools.split_deck(deck.read_text(), deck.parent)
     if package:
-        fixture = [k for k, line in enumerate(lines) if re.match(r'\.include\s+"?\S*core_fixture\.inc"?\s*$', line)]
+        fixture = [(k, match[1]) for k, line in enumerate(lines)
+                   if (match := re.match(r'\.include\s+"?(\S*core_fixture\.inc)"?\s*$', line))]
         if len(fixture) != 1:
             raise bench_tools.RunFailed(f"{deck.name} does not include core_fixture.inc once")
         path = bench.folder / "package_fixture.inc"
-        path.write_text(bench_tools.packaged((deck.parent / "core_fixture.inc").read_text()))
-        lines[fixture[0]] = f'.include "{path}"'
+        path.write_text(bench_tools.packaged(Path(fixture[0][1]).read_text()))
+        lines[fixture[0][0]] = f'.include "{path}"'
     return lines, control
 
 
