@@ -85,9 +85,11 @@ The table is copied from the macro's spec/table.md. budiq_qgen is simulated
 as its extracted layout in every bench of the macro, and the LNA and bias as
 schematics, so signoff's own status words ("on the schematic") are left out
 and the source is given per row. The two stretch rows gate nothing and stay
-printed as missed. The commits after b689fc8 change only documents, the
-datasheet's generated files and one agreement check of the datasheet
-generator. The release check (`--release`) was last run on commit 363335e and
+printed as missed. The commits after b689fc8 change documents, the
+datasheet's generated files, one agreement check of the datasheet generator,
+the load bench's source of its load values and the fixture that
+tools/trimmed_deck.py packages with --package. The last two serve records
+only, and the load record's typical run gave the same figures after them. The release check (`--release`) was last run on commit 363335e and
 has not been run since.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
