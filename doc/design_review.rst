@@ -457,3 +457,10 @@ findings are listed in the following table.
        stops with a message when PDK_ROOT is unset.
      - tests/test_datasheet.py (no absolute path in the generated text) and
        tests/test_kit.py (PDK_ROOT unset).
+   * - F7
+     - The documents did not name the well diode (ddnwpsub at w) that every
+       bench of image rejection adds, so a simulation without it misses
+       their figures.
+     - medium
+     - Datasheet sections 4 and 7 and the README name it.
+     - Documents only.
