@@ -83,9 +83,8 @@ whole. Both gave SIGNOFF PASS, with 26 of 26 rows and 3 of 3 faults for the
 macro, and DRC, LVS, 3 of 3 rows and the layout fault for the drawn core.
 The table is copied from the macro's spec/table.md. budiq_qgen is simulated
 as its extracted layout in every bench of the macro, with the kit's deep
-n-well diode for the varactor well's junction (datasheet section 4) in every
-bench of RF gain, input reflection, noise, linearity, supply rejection, image
-rejection, start-up and wake-up, and the LNA and bias as schematics, so
+n-well diode for the varactor well's junction in all but the three benches
+that datasheet section 4 names, and the LNA and bias as schematics, so
 signoff's own status words ("on the schematic") are left out and the source
 is given per row. The two stretch rows gate nothing and stay printed as
 missed. The commits after b689fc8 change documents, the
